@@ -1,0 +1,118 @@
+ota1_loop: first integrator loop gain in its P2 configuration
+.include ../cells/int1.sp
+
+* SUPPLIES AND REFERENCES
+vdda VDDA 0 {vdd}
+vcmi VCMI 0 0.6
+vcmo VCMO 0 1.5
+ibias IB 0 10u
+vrefsrc REFSRC 0 1.2
+rref REFSRC VREF 20
+cref VREF 0 100p
+vinp SRCP 0 0.6
+vinn SRCN 0 0.6
+rinp SRCP INP 1k
+rinn SRCN INN 1k
+
+* PHASES HELD IN P2
+vp1   P1   0 0
+vp1d  P1D  0 0
+vp1b  P1B  VDDA 0
+vp1db P1DB VDDA 0
+vp2   P2   VDDA 0
+vp2d  P2D  VDDA 0
+vp2b  P2B  0 0
+vp2db P2DB 0 0
+vrst  RST  0 0
+vd    D    VDDA 0
+vdb   DB   0 0
+
+* DM PROBE
+* Voltage injection in series from the summing node to the gate, current injection into the gate.
+vinjp GP VGP dc 0 ac 1
+vinjn GN VGN dc 0 ac 1 180
+iinjp 0 GP dc 0 ac 0
+iinjn GN 0 dc 0 ac 0
+
+* CM PROBE
+vinjc CMFB CMS dc 0 ac 0
+iinjc 0 CMFB dc 0 ac 0
+
+* DC SERVOS
+* The summing and sense nodes have no DC path in P2. These set the operating point and sit
+* below 0.1 Hz, far under the band of interest.
+eservp SVP 0 value={0.6 + v(OUTN) - 1.5}
+eservn SVN 0 value={0.6 + v(OUTP) - 1.5}
+eservc SVC 0 value={0.9 + 20*((v(OUTP) + v(OUTN))/2 - 1.5)}
+rservp SVP VGP 1G
+rservn SVN VGN 1G
+rservc SVC CMS 1G
+
+xdut INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDDA 0 int1
+
+.control
+set num_threads=1
+save v(VGP) v(VGN) v(GP) v(GN) v(OUTP) v(OUTN) v(CMS) v(CMFB) i(vinjp) i(vinjn) i(vinjc)
+
+* DM VOLTAGE INJECTION
+ac dec 20 10 1g
+let tv = -(v(VGP) - v(VGN))/(v(GP) - v(GN))
+let adm = (v(OUTN) - v(OUTP))/(v(GP) - v(GN))
+
+* DM CURRENT INJECTION
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 20 10 1g
+let ia = i(vinjp) - i(vinjn)
+let ib = (1 - i(vinjp)) - (-1 - i(vinjn))
+let ti = ia/ib
+let tdm = (ac1.tv*ti - 1)/(2 + ac1.tv + ti)
+
+* CM VOLTAGE AND CURRENT INJECTION
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinjc[acmag] = 1
+ac dec 20 10 1g
+let tvc = -v(CMS)/v(CMFB)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 20 10 1g
+let tic = i(vinjc)/(1 - i(vinjc))
+let tcm = (ac3.tvc*tic - 1)/(2 + ac3.tvc + tic)
+
+* FIGURES
+setplot ac2
+let adb = db(ac1.adm)
+let tdb = db(tdm)
+let tph = 180/pi*cph(tdm)
+meas ac gain10 find adb at=10
+let fdm = -1
+meas ac fdm when tdb=0 fall=1
+if fdm < 0
+  echo "DM loop crossing not found"
+  quit 1
+end
+meas ac phdm find tph at=fdm
+let pm_deg = 180 + phdm
+setplot ac4
+let tcdb = db(tcm)
+let tcph = 180/pi*cph(tcm)
+let fcm = -1
+meas ac fcm when tcdb=0 fall=1
+if fcm < 0
+  echo "CM loop crossing not found"
+  quit 1
+end
+meas ac phcm find tcph at=fcm
+let cm_pm_deg = 180 + phcm
+let ug_dm_mhz = ac2.fdm/1e6
+let ug_cm_mhz = fcm/1e6
+echo "dc_gain_db = $&ac2.gain10"
+echo "pm_deg = $&ac2.pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "loop_ugf_mhz = $&ug_dm_mhz"
+echo "cm_ugf_mhz = $&ug_cm_mhz"
+.endc
+.end

@@ -1,0 +1,34 @@
+nelka-sigma wake-up from power-down release to data-valid
+
+.include $ROOT/top/nelka_sigma.sp
+.include $ROOT/benches/fixture.inc
+
+.param tper=195.3125n
+.param trel=1u
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vdrv vdrv 0 {vddl}
+
+* STIMULUS
+vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
+vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0)
+vsrcp srcp 0 0.6
+vsrcn srcn 0 0.6
+
+xfix vdda vddl vdrv 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+
+* DVALID is due after about 67 periods; 100 leave room to see a slow one
+.tran 2n {trel+100*tper}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(dvalid)
+run
+wrdata wakeup.dat v(pd) v(dvalid)
+rusage time
+.endc
+.end
