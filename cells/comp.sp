@@ -1,5 +1,3 @@
-* STRONGARM COMPARATOR, SR LATCH AND BIT SHIFTER
-
 .subckt comp SP SN LATCH D DB DL VDDA VDDL VSS
 
 * STRONGARM

@@ -20,5 +20,5 @@ for config in "$@"; do
 done
 
 echo "== signoff/pending =="
-cat signoff/pending
+cat signoff/pending || status=1
 exit $status

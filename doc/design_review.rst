@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan and the specification
+followed once the first blocks existed. Every finding below was shown with a failing case. This
+table keeps the case, how serious it is, what was changed, and the test or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C3 kept on OUT1 in phase 1 makes OTA1 slew C3 times the input-to-DAC step every cycle.
+       At ss_cold this needs 103 to 147 ns against 94.7 ns of phase 1, and the recharge current
+       crosses the 1 kOhm source while C1 samples.
+     - serious
+     - C3 top plates are shorted at VCMO in phase 1, so the input driver recharges C3 and OTA1
+       only settles the phase 2 residue. k1 was lowered, first to 1/4 and then to 1/8 (case S1).
+     - vg_step at every corner, ss_cold included, prints peak_mv and charge_pct over phase 2 and
+       phi1_peak_mv, out1_err_mv, inp_err_uv and peak_6db_mv beside them.
+   * - R2
+     - Counter and synchroniser on the free-running clock cost about 0.12 uA a flop, which puts
+       power-down at 2.2 to 2.4 uA at ff_hot.
+     - serious
+     - Only the two synchroniser flops and the clock gate see the free-running CLK. Everything
+       else runs on the gated ACLK.
+     - powerdown at 125 C at every corner (row powerdown_current).
+   * - R3
+     - A whole-macro run was planned at 8 CPU minutes, but device count and time points give
+       about 14, and both polarities in one deck would near the 30 minute limit of one run.
+     - serious
+     - One DC polarity a run, three mismatch samples, faults aimed at short benches only. The
+       first whole-macro run measures its time points a clock.
+     - CPU time and time points of the conversion run at tt, and CI's total time, in the README.
+   * - R4
+     - The INP network's C3 placed on OUTN is pushed the wrong way, and OTA1 must supply about
+       four times the charge of a plain integrator.
+     - minor
+     - Each C3 sits on the output that moves with its bottom plate (INP's C3 on OUTP).
+     - Planted fault tests/faults/c3_on_outn.patch against vg_peak.
+   * - R5
+     - With VDDA up and VDDL absent, cross-coupled shifters can power up with BIAS_EN high, and
+       the macro then draws about 180 uA.
+     - minor
+     - The BIAS_EN and RST shifters are ratioed, with a single stable state when VDDL is absent
+       (BIAS_EN low, RST high). The ACLK shifter is held low while BIAS_EN is low.
+     - powerdown prints idd_novddl_ua with VDDL at 0 V, held to 2 uA by the project row
+       powerdown_novddl.
+   * - R6
+     - A 1 us averaging window holds 5 or 6 of each clock edge, so the power-down figure moves
+       by 7 to 9 %.
+     - minor
+     - The current is averaged over 10 whole clock periods, rising edge to rising edge.
+     - scripts/measure.py and its tests (tests/test_measure.py).
+   * - R7
+     - Runs that end in different integrator states differ by up to 1.24 % of full scale in the
+       256-bit mean with no modelling error, against the 1.5 % agreement row.
+     - minor
+     - The model is to start on the transistor run's reset release with the same first bit and
+       carry the corner's offsets.
+     - Not built yet. The model and model_agreement are on the pending list.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - C3 enters phase 2 at VCMO while OUT1 sits at VCMO + w1, so the summing node jumps by about
+       0.39 w1 before the OTA reacts. With alternating bits at zero input w1 stays small and the
+       row read low. At k1 = 1/4 with w1 walked to its -6 dBFS extremes, vg_step gave 148 mV at
+       tt against 53 mV for the alternating steps alone.
+     - serious
+     - k1 = 1/8 (C2 = 40 units, C3 resized, a1 = a2 = 16), which halves w1. peak_mv is now the
+       worst phase 2 peak over alternating full-scale steps and steps taken with w1 preset to
+       its -6 dBFS extremes, both signs.
+     - vg_step at every corner (row vg_peak).
+   * - S2
+     - A start-up circuit triggered by the BIAS_EN edge stays dead after a supply ramp with
+       BIAS_EN high, and a 1 % band around a leakage-only final value passes at once.
+     - serious
+     - The start-up device is driven by level, not by an edge. Both cases are judged against one
+       reference, the current after a BIAS_EN step, which must exceed 5 uA. The bench fails if
+       the supply-ramp case ends more than 5 % away from it.
+     - bias_start at every corner (row bias_startup).
+   * - S3
+     - Vout over Vvg measured with C2 connected includes C2's feedforward zero and its full load,
+       so even a single-pole OTA reads 58 degrees of phase margin instead of 90.
+     - serious
+     - Both integrators bring their OTA gates (GP, GN) and CMFB gate out apart from the summing
+       and sense nodes, and the macro level joins them. The return ratio is measured with a
+       Middlebrook probe at that joint, for the differential and the common-mode loop.
+     - ota1_loop and ota2_loop at every corner (rows ota1_pm, ota1_cm_pm, ota2_pm, ota2_cm_pm).
+   * - S4
+     - With VDDL up and PD released, the sequencer counts its 64 clocks and raises DVALID while
+       VDDA is still at 0 V, so the integrators start later without a reset.
+     - minor
+     - The port table states that PD must stay high until both VDDA and VDDL are in range, and
+       must be asserted again if either supply leaves its range.
+     - A usage rule, so no bench covers it. The README port table carries it.
