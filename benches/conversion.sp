@@ -29,6 +29,5 @@ set wr_vecnames
 save v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
 run
 wrdata conversion.dat v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
-rusage time
 .endc
 .end

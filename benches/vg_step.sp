@@ -32,35 +32,47 @@ cwrst RST 0 40f
 * The operating point needs the clock generator latches placed in P2 and reset.
 .nodeset v(P1)=0 v(P1D)=0 v(P1B)={vdd} v(P1DB)={vdd} v(P2)={vdd} v(P2D)={vdd} v(P2B)=0 v(P2DB)=0 v(RST)={vdd}
 
+* STEP SEQUENCE
+* w1 = OUTN - OUTP and u are differential, v is +1.2 V for D = 1, and each step adds (u - v)/8.
+*   clock  2      u = -0.6  v = -1.2   centres w1 at +0.075 V
+*   clocks 3-8    u =  0    v = +-1.2  full-scale DAC steps, w1 alternates between +-0.075 V
+*   clock  9      u = +0.4  v = -1.2   w1 to +0.275 V
+*   clock  10     u = -0.6  v = +1.2   step from the positive extreme
+*   clocks 11-12  u = -0.1  v = +1.2   w1 to -0.275 V
+*   clock  13     u = +0.6  v = -1.2   step from the negative extreme
+*   clock  14     u = -0.8  v = -1.2   w1 back to 0
+*   clocks 15-17  u = +-0.6 v = -+1.2  0.9 V per side steps from w1 = 0, +0.225 V and 0
+* The extremes come from a behavioural run of the loop (k1 = 1/8, k2 = 1/2, a1 = a2 = 16) with a -6 dBFS
+* sine between 1 and 10 kHz over 2^17 clocks. There w1 stays within -0.275 to +0.267 V differential, and
+* every clock within 5% of an extreme takes a step of the opposite sign, up to 1.8 V.
+
 * BIT
 * Changes 2.5 ns after ACLK falls, shortly after P1, as the comparator would.
 vd D 0 pwl(
-+ 0.0000n {vdd} 305.4688n {vdd} 305.9688n 0 696.0938n 0 696.5938n {vdd} 891.4062n {vdd} 891.9062n 0
-+ 1086.7188n 0 1087.2188n {vdd} 1282.0312n {vdd} 1282.5312n 0 1477.3438n 0 1477.8438n {vdd}
-+ 1672.6562n {vdd} 1673.1562n 0 2063.2812n 0 2063.7812n {vdd} 2258.5938n {vdd} 2259.0938n 0
-+ 2649.2188n 0 2649.7188n {vdd} 3235.1563n {vdd} 3235.6562n 0 3430.4688n 0 3430.9688n {vdd}
-+ 3821.0938n {vdd} 3821.5938n 0 4407.0312n 0 4407.5312n {vdd} 4602.3438n {vdd} 4602.8438n 0)
++ 0.0000n {vdd} 305.4688n {vdd} 305.9688n 0 696.0938n 0 696.5938n {vdd} 891.4062n {vdd}
++ 891.9062n 0 1086.7188n 0 1087.2188n {vdd} 1282.0312n {vdd} 1282.5312n 0 1477.3438n 0
++ 1477.8438n {vdd} 1672.6562n {vdd} 1673.1562n 0 2063.2812n 0 2063.7812n {vdd} 2649.2188n {vdd}
++ 2649.7188n 0 3235.1562n 0 3235.6562n {vdd})
 vdb DB 0 pwl(
-+ 0.0000n 0 305.4688n 0 305.9688n {vdd} 696.0938n {vdd} 696.5938n 0 891.4062n 0 891.9062n {vdd}
-+ 1086.7188n {vdd} 1087.2188n 0 1282.0312n 0 1282.5312n {vdd} 1477.3438n {vdd} 1477.8438n 0
-+ 1672.6562n 0 1673.1562n {vdd} 2063.2812n {vdd} 2063.7812n 0 2258.5938n 0 2259.0938n {vdd}
-+ 2649.2188n {vdd} 2649.7188n 0 3235.1563n 0 3235.6562n {vdd} 3430.4688n {vdd} 3430.9688n 0
-+ 3821.0938n 0 3821.5938n {vdd} 4407.0312n {vdd} 4407.5312n 0 4602.3438n 0 4602.8438n {vdd})
++ 0.0000n 0 305.4688n 0 305.9688n {vdd} 696.0938n {vdd} 696.5938n 0 891.4062n 0
++ 891.9062n {vdd} 1086.7188n {vdd} 1087.2188n 0 1282.0312n 0 1282.5312n {vdd} 1477.3438n {vdd}
++ 1477.8438n 0 1672.6562n 0 1673.1562n {vdd} 2063.2812n {vdd} 2063.7812n 0 2649.2188n 0
++ 2649.7188n {vdd} 3235.1562n {vdd} 3235.6562n 0)
 cwd D 0 20f
 cwdb DB 0 20f
 
 * INPUT
 * Each value is set 30 ns into P2 of the clock before the one that samples it.
 vsrcp SRCP 0 pwl(
-+ 0.0000n 0.6 332.9688n 0.6 333.9688n 0.3 528.2812n 0.3 529.2812n 0.6 1700.1562n 0.6 1701.1562n 0.78
-+ 1895.4688n 0.78 1896.4688n 0.6 2481.4062n 0.6 2482.4062n 0 2872.0312n 0 2873.0312n 0.84
-+ 3067.3438n 0.84 3068.3438n 0.6 3653.2812n 0.6 3654.2813n 1.2 3848.5937n 1.2 3849.5937n 0.03
-+ 4043.9062n 0.03 4044.9062n 0.9 4239.2188n 0.9 4240.2188n 0.3 4434.5312n 0.3 4435.5312n 0.6)
++ 0.0000n 0.6 332.9688n 0.6 333.9688n 0.3 528.2812n 0.3 529.2812n 0.6 1700.1562n 0.6
++ 1701.1562n 0.8 1895.4688n 0.8 1896.4688n 0.3 2090.7812n 0.3 2091.7812n 0.55 2481.4062n 0.55
++ 2482.4062n 0.9 2676.7188n 0.9 2677.7188n 0.2 2872.0312n 0.2 2873.0312n 0.9 3067.3438n 0.9
++ 3068.3438n 0.3 3457.9688n 0.3 3458.9688n 0.6)
 vsrcn SRCN 0 pwl(
-+ 0.0000n 0.6 332.9688n 0.6 333.9688n 0.9 528.2812n 0.9 529.2812n 0.6 1700.1562n 0.6 1701.1562n 0.42
-+ 1895.4688n 0.42 1896.4688n 0.6 2481.4062n 0.6 2482.4062n 1.2 2872.0312n 1.2 2873.0312n 0.36
-+ 3067.3438n 0.36 3068.3438n 0.6 3653.2812n 0.6 3654.2813n 0 3848.5937n 0 3849.5937n 1.17
-+ 4043.9062n 1.17 4044.9062n 0.3 4239.2188n 0.3 4240.2188n 0.9 4434.5312n 0.9 4435.5312n 0.6)
++ 0.0000n 0.6 332.9688n 0.6 333.9688n 0.9 528.2812n 0.9 529.2812n 0.6 1700.1562n 0.6
++ 1701.1562n 0.4 1895.4688n 0.4 1896.4688n 0.9 2090.7812n 0.9 2091.7812n 0.65 2481.4062n 0.65
++ 2482.4062n 0.3 2676.7188n 0.3 2677.7188n 1 2872.0312n 1 2873.0312n 0.3 3067.3438n 0.3
++ 3068.3438n 0.9 3457.9688n 0.9 3458.9688n 0.6)
 rinp SRCP INP 1k
 rinn SRCN INN 1k
 
@@ -87,21 +99,56 @@ cc4n   C4N VCMI 0.7p
 set num_threads=1
 save v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
 + v(xdut.c3tp) v(xdut.c3tn) v(xdut.botp) v(xdut.botn)
-tran 0.1n 4697.500n
+tran 0.1n 3560n
+
+* CAPACITORS AT THIS CORNER
+* Read from the drawn units, so that the charge figures follow the capacitor corner.
+let cunit = @c.xdut.xc2p1.c1[capacitance]
+let csense = @c.xdut.xccp.c1[capacitance]
+if cunit < 1e-13
+  echo "unit capacitor not found"
+  quit 1
+end
+if cunit > 4e-13
+  echo "unit capacitor not found"
+  quit 1
+end
+if csense < 1e-14
+  echo "sense capacitor not found"
+  quit 1
+end
+let cone = 5*cunit
+let ctwo = 40*cunit
+let cthree = 6*cunit
 
 * OUTPUT CHARGE
-* Charge on each output net and the C3 top plate that joins it in P2, from the drawn capacitors.
+* Charge on each output net and the C3 top plate that joins it in P2.
 * Only the differential part is counted, the common-mode part is the CMFB at work.
-let ctwo = 4.0040e-12
-let cthree = 1.4014e-12
-let csense = 0.997e-13
 let qn = ctwo*(v(OUTN) - v(VGP)) + csense*(v(OUTN) - v(CMS)) + 30e-15*v(OUTN) + cthree*(v(xdut.c3tn) - v(xdut.botn)) + 15e-15*v(xdut.c3tn)
 let qp = ctwo*(v(OUTP) - v(VGN)) + csense*(v(OUTP) - v(CMS)) + 30e-15*v(OUTP) + cthree*(v(xdut.c3tp) - v(xdut.botp)) + 15e-15*v(xdut.c3tp)
 let qdm = (qn - qp)/2
-let qstep = 1.0010e-12*0.6
 * Charge on C2 is held in P1, so OUT1 still has to move by the summing-node error times (C2 + Cp)/C2.
 let vgdm = v(VGP) - v(VGN)
 let cinput = 0.5e-12
+
+* WINDOW CLASSES
+* 1 for the zero-input steps, 2 for the steps from walked w1, 3 for the 0.9 V steps from w1 = 0.
+let wclass = 0*vector(20)
+let wclass[3] = 1
+let wclass[4] = 1
+let wclass[5] = 1
+let wclass[6] = 1
+let wclass[7] = 1
+let wclass[8] = 1
+let wclass[10] = 2
+let wclass[13] = 2
+let wclass[16] = 2
+let wclass[15] = 3
+let wclass[17] = 3
+let vstep = 0*vector(4)
+let vstep[1] = 0.6
+let vstep[2] = 0.9
+let vstep[3] = 0.9
 
 * WINDOW EDGES AND EXCURSIONS
 * C1 holds its charge from the moment the top-plate switch opens, so the input error is read just
@@ -109,20 +156,23 @@ let cinput = 0.5e-12
 let mvdd = -1e9
 meas tran mvdd find v(VDDA) at=1e-9
 if mvdd < -1e8
+  echo "measurement mvdd failed"
   quit 1
 end
 let hivolt = 0.98*mvdd
-let peak_nom = 0
-let peak_pre = 0
-let peak_six = 0
-let charge = 0
+let peak = 0*vector(4)
+let charge = 0*vector(4)
 let phi1 = 0
 let out1err = 0
 let inperr = 0
-foreach n 3 4 5 6 7 8
+let nwin = 0
+foreach n 3 4 5 6 7 8 10 13 15 16 17
+  let cls = wclass[$n]
   let ta = 1.0000e-08 + $n*1.9531250e-07
   let tb = ta - 20e-9
   let tc = ta + 50e-9
+
+  * phase edges
   let mtr1 = -1e9
   meas tran mtr1 when v(P1)=1.5 rise=1 td=$&tb
   if mtr1 < -1e8
@@ -159,60 +209,66 @@ foreach n 3 4 5 6 7 8
     echo "measurement mtf2 failed"
     quit 1
   end
+  if mtfd1 > mtr2
+    echo "P1D still high when P2 rises"
+    quit 1
+  end
+  let tq0 = (mtfd1 + mtr2)/2
+  let tq1 = mtf2 - 1e-9
+  let tsp = mtss1 - 0.2e-9
+
+  * P2 summing-node peaks from the level in the non-overlap gap
   let mg0P = -1e9
-  meas tran mg0P find v(VGP) at=$&mtr2
+  meas tran mg0P find v(VGP) at=$&tq0
   if mg0P < -1e8
     echo "measurement mg0P failed"
     quit 1
   end
   let mghiP = -1e9
-  meas tran mghiP max v(VGP) from=$&mtr2 to=$&mtf2
+  meas tran mghiP max v(VGP) from=$&tq0 to=$&mtf2
   if mghiP < -1e8
     echo "measurement mghiP failed"
     quit 1
   end
   let mgloP = -1e9
-  meas tran mgloP min v(VGP) from=$&mtr2 to=$&mtf2
+  meas tran mgloP min v(VGP) from=$&tq0 to=$&mtf2
   if mgloP < -1e8
     echo "measurement mgloP failed"
     quit 1
   end
-  let tmp = 1e3*(mghiP - mg0P)
-  if tmp > peak_nom
-    let peak_nom = tmp
-  end
-  let tmp = 1e3*(mg0P - mgloP)
-  if tmp > peak_nom
-    let peak_nom = tmp
-  end
   let mg0N = -1e9
-  meas tran mg0N find v(VGN) at=$&mtr2
+  meas tran mg0N find v(VGN) at=$&tq0
   if mg0N < -1e8
     echo "measurement mg0N failed"
     quit 1
   end
   let mghiN = -1e9
-  meas tran mghiN max v(VGN) from=$&mtr2 to=$&mtf2
+  meas tran mghiN max v(VGN) from=$&tq0 to=$&mtf2
   if mghiN < -1e8
     echo "measurement mghiN failed"
     quit 1
   end
   let mgloN = -1e9
-  meas tran mgloN min v(VGN) from=$&mtr2 to=$&mtf2
+  meas tran mgloN min v(VGN) from=$&tq0 to=$&mtf2
   if mgloN < -1e8
     echo "measurement mgloN failed"
     quit 1
   end
-  let tmp = 1e3*(mghiN - mg0N)
-  if tmp > peak_nom
-    let peak_nom = tmp
+  let worst = 1e3*(mghiP - mg0P)
+  if 1e3*(mg0P - mgloP) > worst
+    let worst = 1e3*(mg0P - mgloP)
   end
-  let tmp = 1e3*(mg0N - mgloN)
-  if tmp > peak_nom
-    let peak_nom = tmp
+  if 1e3*(mghiN - mg0N) > worst
+    let worst = 1e3*(mghiN - mg0N)
   end
-  let tq0 = (mtfd1 + mtr2)/2
-  let tq1 = mtf2 - 1e-9
+  if 1e3*(mg0N - mgloN) > worst
+    let worst = 1e3*(mg0N - mgloN)
+  end
+  if worst > peak[cls]
+    let peak[cls] = worst
+  end
+
+  * OTA net charge over P2
   let mqdm0 = -1e9
   meas tran mqdm0 find qdm at=$&tq0
   if mqdm0 < -1e8
@@ -225,21 +281,23 @@ foreach n 3 4 5 6 7 8
     echo "measurement mqdm1 failed"
     quit 1
   end
-  let tmp = 100*abs(mqdm1 - mqdm0)/qstep
-  if tmp > charge
-    let charge = tmp
+  let share = 100*abs(mqdm1 - mqdm0)/(cone*vstep[cls])
+  if share > charge[cls]
+    let charge[cls] = share
   end
-  let tsp = mtss1 - 0.2e-9
+
+  * OUT1 error when P1 opens
   let mvgdm = -1e9
   meas tran mvgdm find vgdm at=$&mtf1
   if mvgdm < -1e8
     echo "measurement mvgdm failed"
     quit 1
   end
-  let tmp = 1e3*abs(mvgdm)*(1 + cinput/ctwo)
-  if tmp > out1err
-    let out1err = tmp
+  if 1e3*abs(mvgdm)*(1 + cinput/ctwo) > out1err
+    let out1err = 1e3*abs(mvgdm)*(1 + cinput/ctwo)
   end
+
+  * P1 summing-node peaks
   let mh0P = -1e9
   meas tran mh0P find v(VGP) at=$&mtr1
   if mh0P < -1e8
@@ -257,30 +315,6 @@ foreach n 3 4 5 6 7 8
   if mhloP < -1e8
     echo "measurement mhloP failed"
     quit 1
-  end
-  let tmp = 1e3*(mhhiP - mh0P)
-  if tmp > phi1
-    let phi1 = tmp
-  end
-  let tmp = 1e3*(mh0P - mhloP)
-  if tmp > phi1
-    let phi1 = tmp
-  end
-  let mpinP = -1e9
-  meas tran mpinP find v(INP) at=$&tsp
-  if mpinP < -1e8
-    echo "measurement mpinP failed"
-    quit 1
-  end
-  let msrcP = -1e9
-  meas tran msrcP find v(SRCP) at=$&tsp
-  if msrcP < -1e8
-    echo "measurement msrcP failed"
-    quit 1
-  end
-  let tmp = 1e6*abs(mpinP - msrcP)
-  if tmp > inperr
-    let inperr = tmp
   end
   let mh0N = -1e9
   meas tran mh0N find v(VGN) at=$&mtr1
@@ -300,13 +334,31 @@ foreach n 3 4 5 6 7 8
     echo "measurement mhloN failed"
     quit 1
   end
-  let tmp = 1e3*(mhhiN - mh0N)
-  if tmp > phi1
-    let phi1 = tmp
+  if 1e3*(mhhiP - mh0P) > phi1
+    let phi1 = 1e3*(mhhiP - mh0P)
   end
-  let tmp = 1e3*(mh0N - mhloN)
-  if tmp > phi1
-    let phi1 = tmp
+  if 1e3*(mh0P - mhloP) > phi1
+    let phi1 = 1e3*(mh0P - mhloP)
+  end
+  if 1e3*(mhhiN - mh0N) > phi1
+    let phi1 = 1e3*(mhhiN - mh0N)
+  end
+  if 1e3*(mh0N - mhloN) > phi1
+    let phi1 = 1e3*(mh0N - mhloN)
+  end
+
+  * input settling at the end of P1
+  let mpinP = -1e9
+  meas tran mpinP find v(INP) at=$&tsp
+  if mpinP < -1e8
+    echo "measurement mpinP failed"
+    quit 1
+  end
+  let msrcP = -1e9
+  meas tran msrcP find v(SRCP) at=$&tsp
+  if msrcP < -1e8
+    echo "measurement msrcP failed"
+    quit 1
   end
   let mpinN = -1e9
   meas tran mpinN find v(INN) at=$&tsp
@@ -320,210 +372,48 @@ foreach n 3 4 5 6 7 8
     echo "measurement msrcN failed"
     quit 1
   end
-  let tmp = 1e6*abs(mpinN - msrcN)
-  if tmp > inperr
-    let inperr = tmp
+  if 1e6*abs(mpinP - msrcP) > inperr
+    let inperr = 1e6*abs(mpinP - msrcP)
   end
-end
-foreach n 10 12 16 18
-  let ta = 1.0000e-08 + $n*1.9531250e-07
-  let tb = ta - 20e-9
-  let tc = ta + 50e-9
-  let mtr1 = -1e9
-  meas tran mtr1 when v(P1)=1.5 rise=1 td=$&tb
-  if mtr1 < -1e8
-    echo "measurement mtr1 failed"
-    quit 1
+  if 1e6*abs(mpinN - msrcN) > inperr
+    let inperr = 1e6*abs(mpinN - msrcN)
   end
-  let mtf1 = -1e9
-  meas tran mtf1 when v(P1)=1.5 fall=1 td=$&mtr1
-  if mtf1 < -1e8
-    echo "measurement mtf1 failed"
-    quit 1
-  end
-  let mtfd1 = -1e9
-  meas tran mtfd1 when v(P1D)=1.5 fall=1 td=$&mtr1
-  if mtfd1 < -1e8
-    echo "measurement mtfd1 failed"
-    quit 1
-  end
-  let mtss1 = -1e9
-  meas tran mtss1 when v(P1)=$&hivolt fall=1 td=$&mtr1
-  if mtss1 < -1e8
-    echo "measurement mtss1 failed"
-    quit 1
-  end
-  let mtr2 = -1e9
-  meas tran mtr2 when v(P2)=1.5 rise=1 td=$&tc
-  if mtr2 < -1e8
-    echo "measurement mtr2 failed"
-    quit 1
-  end
-  let mtf2 = -1e9
-  meas tran mtf2 when v(P2)=1.5 fall=1 td=$&mtr2
-  if mtf2 < -1e8
-    echo "measurement mtf2 failed"
-    quit 1
-  end
-  let mg0P = -1e9
-  meas tran mg0P find v(VGP) at=$&mtr2
-  if mg0P < -1e8
-    echo "measurement mg0P failed"
-    quit 1
-  end
-  let mghiP = -1e9
-  meas tran mghiP max v(VGP) from=$&mtr2 to=$&mtf2
-  if mghiP < -1e8
-    echo "measurement mghiP failed"
-    quit 1
-  end
-  let mgloP = -1e9
-  meas tran mgloP min v(VGP) from=$&mtr2 to=$&mtf2
-  if mgloP < -1e8
-    echo "measurement mgloP failed"
-    quit 1
-  end
-  let tmp = 1e3*(mghiP - mg0P)
-  if tmp > peak_pre
-    let peak_pre = tmp
-  end
-  let tmp = 1e3*(mg0P - mgloP)
-  if tmp > peak_pre
-    let peak_pre = tmp
-  end
-  let mg0N = -1e9
-  meas tran mg0N find v(VGN) at=$&mtr2
-  if mg0N < -1e8
-    echo "measurement mg0N failed"
-    quit 1
-  end
-  let mghiN = -1e9
-  meas tran mghiN max v(VGN) from=$&mtr2 to=$&mtf2
-  if mghiN < -1e8
-    echo "measurement mghiN failed"
-    quit 1
-  end
-  let mgloN = -1e9
-  meas tran mgloN min v(VGN) from=$&mtr2 to=$&mtf2
-  if mgloN < -1e8
-    echo "measurement mgloN failed"
-    quit 1
-  end
-  let tmp = 1e3*(mghiN - mg0N)
-  if tmp > peak_pre
-    let peak_pre = tmp
-  end
-  let tmp = 1e3*(mg0N - mgloN)
-  if tmp > peak_pre
-    let peak_pre = tmp
-  end
-end
-foreach n 21 22
-  let ta = 1.0000e-08 + $n*1.9531250e-07
-  let tb = ta - 20e-9
-  let tc = ta + 50e-9
-  let mtr1 = -1e9
-  meas tran mtr1 when v(P1)=1.5 rise=1 td=$&tb
-  if mtr1 < -1e8
-    echo "measurement mtr1 failed"
-    quit 1
-  end
-  let mtf1 = -1e9
-  meas tran mtf1 when v(P1)=1.5 fall=1 td=$&mtr1
-  if mtf1 < -1e8
-    echo "measurement mtf1 failed"
-    quit 1
-  end
-  let mtfd1 = -1e9
-  meas tran mtfd1 when v(P1D)=1.5 fall=1 td=$&mtr1
-  if mtfd1 < -1e8
-    echo "measurement mtfd1 failed"
-    quit 1
-  end
-  let mtss1 = -1e9
-  meas tran mtss1 when v(P1)=$&hivolt fall=1 td=$&mtr1
-  if mtss1 < -1e8
-    echo "measurement mtss1 failed"
-    quit 1
-  end
-  let mtr2 = -1e9
-  meas tran mtr2 when v(P2)=1.5 rise=1 td=$&tc
-  if mtr2 < -1e8
-    echo "measurement mtr2 failed"
-    quit 1
-  end
-  let mtf2 = -1e9
-  meas tran mtf2 when v(P2)=1.5 fall=1 td=$&mtr2
-  if mtf2 < -1e8
-    echo "measurement mtf2 failed"
-    quit 1
-  end
-  let mg0P = -1e9
-  meas tran mg0P find v(VGP) at=$&mtr2
-  if mg0P < -1e8
-    echo "measurement mg0P failed"
-    quit 1
-  end
-  let mghiP = -1e9
-  meas tran mghiP max v(VGP) from=$&mtr2 to=$&mtf2
-  if mghiP < -1e8
-    echo "measurement mghiP failed"
-    quit 1
-  end
-  let mgloP = -1e9
-  meas tran mgloP min v(VGP) from=$&mtr2 to=$&mtf2
-  if mgloP < -1e8
-    echo "measurement mgloP failed"
-    quit 1
-  end
-  let tmp = 1e3*(mghiP - mg0P)
-  if tmp > peak_six
-    let peak_six = tmp
-  end
-  let tmp = 1e3*(mg0P - mgloP)
-  if tmp > peak_six
-    let peak_six = tmp
-  end
-  let mg0N = -1e9
-  meas tran mg0N find v(VGN) at=$&mtr2
-  if mg0N < -1e8
-    echo "measurement mg0N failed"
-    quit 1
-  end
-  let mghiN = -1e9
-  meas tran mghiN max v(VGN) from=$&mtr2 to=$&mtf2
-  if mghiN < -1e8
-    echo "measurement mghiN failed"
-    quit 1
-  end
-  let mgloN = -1e9
-  meas tran mgloN min v(VGN) from=$&mtr2 to=$&mtf2
-  if mgloN < -1e8
-    echo "measurement mgloN failed"
-    quit 1
-  end
-  let tmp = 1e3*(mghiN - mg0N)
-  if tmp > peak_six
-    let peak_six = tmp
-  end
-  let tmp = 1e3*(mg0N - mgloN)
-  if tmp > peak_six
-    let peak_six = tmp
-  end
+  let nwin = nwin + 1
 end
 
 * FIGURES
-let peak = peak_nom
-if peak_pre > peak
-  let peak = peak_pre
+* A window whose peak or charge came out exactly zero was not measured.
+if nwin < 11
+  echo "only $&nwin of 11 windows measured"
+  quit 1
 end
-echo "peak_mv = $&peak"
-echo "peak_w1_mv = $&peak_pre"
+if peak[1] <= 0 | peak[2] <= 0 | peak[3] <= 0 | charge[1] <= 0 | charge[2] <= 0
+  echo "a window class has no figure"
+  quit 1
+end
+let peak_all = peak[1]
+if peak[2] > peak_all
+  let peak_all = peak[2]
+end
+if peak[3] > peak_all
+  let peak_all = peak[3]
+end
+let peak_nom = peak[1]
+let peak_w1 = peak[2]
+let peak_six = peak[3]
+let charge_nom = charge[1]
+let charge_big = charge[2]
+if charge[3] > charge_big
+  let charge_big = charge[3]
+end
+echo "peak_mv = $&peak_all"
 echo "peak_nom_mv = $&peak_nom"
-echo "charge_pct = $&charge"
+echo "peak_w1_mv = $&peak_w1"
+echo "peak_6db_mv = $&peak_six"
+echo "charge_pct = $&charge_nom"
+echo "charge_6db_pct = $&charge_big"
 echo "phi1_peak_mv = $&phi1"
 echo "out1_err_mv = $&out1err"
 echo "inp_err_uv = $&inperr"
-echo "peak_6db_mv = $&peak_six"
 .endc
 .end

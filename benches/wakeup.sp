@@ -29,6 +29,5 @@ set wr_vecnames
 save v(pd) v(dvalid)
 run
 wrdata wakeup.dat v(pd) v(dvalid)
-rusage time
 .endc
 .end

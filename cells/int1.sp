@@ -1,5 +1,3 @@
-* int1: first integrator with passive charge compensation, folded-cascode OTA and SC CMFB
-
 .subckt int1 INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDDA VSS
 
 * BIAS
@@ -128,7 +126,7 @@ xc1n3  C1TN BOTN cap_cmim w=11.5u l=11.5u
 xc1n4  C1TN BOTN cap_cmim w=11.5u l=11.5u
 xc1n5  C1TN BOTN cap_cmim w=11.5u l=11.5u
 
-* C2, 20 UNITS A SIDE
+* C2, 40 UNITS A SIDE
 xc2p1  VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2p2  VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2p3  VGP  OUTN cap_cmim w=11.5u l=11.5u
@@ -149,6 +147,26 @@ xc2p17 VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2p18 VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2p19 VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2p20 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p21 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p22 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p23 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p24 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p25 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p26 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p27 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p28 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p29 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p30 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p31 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p32 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p33 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p34 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p35 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p36 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p37 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p38 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p39 VGP  OUTN cap_cmim w=11.5u l=11.5u
+xc2p40 VGP  OUTN cap_cmim w=11.5u l=11.5u
 xc2n1  VGN  OUTP cap_cmim w=11.5u l=11.5u
 xc2n2  VGN  OUTP cap_cmim w=11.5u l=11.5u
 xc2n3  VGN  OUTP cap_cmim w=11.5u l=11.5u
@@ -169,20 +187,38 @@ xc2n17 VGN  OUTP cap_cmim w=11.5u l=11.5u
 xc2n18 VGN  OUTP cap_cmim w=11.5u l=11.5u
 xc2n19 VGN  OUTP cap_cmim w=11.5u l=11.5u
 xc2n20 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n21 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n22 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n23 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n24 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n25 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n26 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n27 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n28 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n29 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n30 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n31 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n32 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n33 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n34 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n35 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n36 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n37 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n38 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n39 VGN  OUTP cap_cmim w=11.5u l=11.5u
+xc2n40 VGN  OUTP cap_cmim w=11.5u l=11.5u
 
-* C3, 7 UNITS A SIDE
+* C3, 6 UNITS A SIDE
 xc3p1  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3p2  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3p3  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3p4  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3p5  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3p6  C3TP BOTP cap_cmim w=11.5u l=11.5u
-xc3p7  C3TP BOTP cap_cmim w=11.5u l=11.5u
 xc3n1  C3TN BOTN cap_cmim w=11.5u l=11.5u
 xc3n2  C3TN BOTN cap_cmim w=11.5u l=11.5u
 xc3n3  C3TN BOTN cap_cmim w=11.5u l=11.5u
 xc3n4  C3TN BOTN cap_cmim w=11.5u l=11.5u
 xc3n5  C3TN BOTN cap_cmim w=11.5u l=11.5u
 xc3n6  C3TN BOTN cap_cmim w=11.5u l=11.5u
-xc3n7  C3TN BOTN cap_cmim w=11.5u l=11.5u
 .ends int1

@@ -116,7 +116,18 @@ def conversion(table, bits=BITS):
         "dcin_v": dcin,
         "err_pct": abs(mean * FULL_SCALE_V - dcin) / FULL_SCALE_V * 100,
         "idd_ua": supply_ua(table, start, stop),
+        "points_per_clock": points_per_clock(table),
     }
+
+
+def points_per_clock(table):
+    """Time points the simulator kept, over the whole clock periods of the run."""
+    rising = crossings(table["time"], table["v(clk)"], mid_level(table["v(clk)"]), rising=True)
+    if len(rising) < 2:
+        raise MeasureError("fewer than two rising clock edges")
+    periods = len(rising) - 1
+    inside = (table["time"] >= rising[0]) & (table["time"] < rising[-1])
+    return float(np.count_nonzero(inside)) / periods
 
 
 # POWER-DOWN AND WAKE-UP

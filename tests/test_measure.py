@@ -73,6 +73,17 @@ def test_known_mean_and_error():
     assert result["dcin_v"] == pytest.approx(0.6)
 
 
+def test_points_per_clock():
+    # The synthetic table has a point every 0.25 ns.
+    table = conversion_table()
+    assert measure.points_per_clock(table) == pytest.approx(PERIOD / 0.25e-9, rel=0.01)
+    table["time"] = table["time"][::2].copy()
+    for name in list(table):
+        if name != "time":
+            table[name] = table[name][::2].copy()
+    assert measure.points_per_clock(table) == pytest.approx(PERIOD / 0.5e-9, rel=0.01)
+
+
 def test_negative_input():
     result = measure.conversion(conversion_table(mean=-0.5, dcin=-0.6))
     assert result["bit_mean"] == pytest.approx(-0.5, abs=1 / 256)

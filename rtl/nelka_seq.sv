@@ -1,0 +1,62 @@
+// Wake-up sequencer and bitstream register of the nelka-sigma modulator.
+module nelka_seq (
+    input  logic CLK,
+    input  logic PD,        // power-down, high active, asynchronous
+    input  logic DL,        // comparator bit on VDDL
+    output logic BIAS_EN_L,
+    output logic RST_L,     // integrator reset, high active
+    output logic ACLK,
+    output logic DOUT,
+    output logic DVALID
+);
+
+  localparam int RESET_CLOCKS = 64;
+
+  // RELEASE SYNCHRONISER
+  logic [1:0] release_sync;
+
+  always_ff @(posedge CLK or posedge PD)
+    if (PD) release_sync <= 2'b00;
+    else    release_sync <= {release_sync[0], 1'b1};
+
+  assign BIAS_EN_L = release_sync[1];
+
+  // CLOCK GATE
+  logic gated_clock;
+
+  sg13g2_lgcp_1 clock_gate (
+      .GCLK(gated_clock),
+      .CLK (CLK),
+      .GATE(release_sync[1])
+  );
+
+  // The gate's latch holds an open enable while CLK is high, so PD also closes ACLK
+  // directly to stop the analog clocks at once.
+  assign ACLK = gated_clock & ~PD;
+
+  // RESET COUNT
+  logic [5:0] count;
+  logic       released;
+
+  always_ff @(posedge ACLK or posedge PD)
+    if (PD) begin
+      count    <= '0;
+      released <= 1'b0;
+    end else if (!released) begin
+      count    <= count + 6'd1;
+      released <= (count == 6'(RESET_CLOCKS - 1));
+    end
+
+  assign RST_L = ~released;
+
+  // DATA VALID
+  always_ff @(posedge ACLK or posedge PD)
+    if (PD)            DVALID <= 1'b0;
+    else if (released) DVALID <= 1'b1;
+
+  // BITSTREAM REGISTER
+  always_ff @(posedge ACLK or posedge PD)
+    if (PD) DOUT <= 1'b0;
+    else    DOUT <= DL;
+
+endmodule
