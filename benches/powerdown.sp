@@ -3,6 +3,10 @@ nelka-sigma power-down current with the clock running
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
 
+* The OTA and switch nodes float in power-down, where the operating point has no solution without
+* a path to ground. 1 TOhm on every node gives it one and moves no current that the benches read.
+.option rshunt=1e12
+
 .param tper=195.3125n
 
 * SUPPLIES
