@@ -81,8 +81,11 @@ xlp2  LATCH P1 nl   VDDA sg13_hv_pmos w=8u l=0.4u ng=1
 * BIAS_EN SHIFTER
 * Ratioed rather than cross-coupled, so there is one stable state with VDDL absent (BIAS_EN low) and the
 * operating point cannot land in the other. The weak pull-up draws current only while BIAS_EN_L is high.
+* With VDDL absent, the unpowered logic still sees CLK and PD, and BIAS_EN_L is not a defined low.
+* Each pull-down is therefore in series with a device gated by VDDL itself.
 xeu   enb VDDL VDDA VDDA sg13_hv_pmos w=0.3u l=20u ng=1         ; gate on VDDL trims the on-state current
-xed   enb BIAS_EN_L VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xed   enb BIAS_EN_L ens VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xes   ens VDDL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xec   enb VDDA cap_cmim w=5u l=5u                      ; carries enb up with a fast VDDA ramp
 xeon  BIAS_EN enb VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xeop  BIAS_EN enb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
@@ -92,7 +95,8 @@ xeop  BIAS_EN enb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
 xrin  rstlb RST_L VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xrip  rstlb RST_L VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1
 xru   rsb VDDL VDDA VDDA sg13_hv_pmos w=0.3u l=20u ng=1
-xrd   rsb rstlb VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xrd   rsb rstlb rss VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xrs   rss VDDL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xrc   rsb VDDA cap_cmim w=5u l=5u
 xr1n  rs  rsb VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xr1p  rs  rsb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1

@@ -1,4 +1,4 @@
-.subckt comp SP SN LATCH D DB DL VDDA VDDL VSS
+.subckt comp SP SN LATCH EN D DB DL VDDA VDDL VSS
 
 * STRONGARM
 xtail tail LATCH VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=2
@@ -27,10 +27,14 @@ xb2nn rst  onb   VSS  VSS  sg13_hv_nmos w=1.5u l=0.45u ng=1
 xb2np rst  onb   VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1
 
 * NAND SR LATCH
+* EN low forces D high, so the latch has one state in power-down. Left to hold, it can rest with D and
+* DB at mid-rail, where the down-shifter and the DAC gating in int1 both conduct.
 xsp1  D    set   VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
 xsp2  D    DB    VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
+xsp3  D    EN    VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
 xsn1  D    DB    sd   VSS  sg13_hv_nmos w=3u l=0.45u ng=1
-xsn2  sd   set   VSS  VSS  sg13_hv_nmos w=3u l=0.45u ng=1
+xsn2  sd   set   se   VSS  sg13_hv_nmos w=3u l=0.45u ng=1
+xsn3  se   EN    VSS  VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 xrp1  DB   rst   VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
 xrp2  DB   D     VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u ng=1
 xrn1  DB   D     rd   VSS  sg13_hv_nmos w=3u l=0.45u ng=1

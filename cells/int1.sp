@@ -11,22 +11,22 @@ xbpc   VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1      ; weak diode, leaves
 xcbn   VBN  VSS  cap_cmim w=26u l=26u                         ; 1 pF, holds VBN against CMFB refresh kicks
 
 * INPUT PAIR
-xtail  TAIL  IB VDDA VDDA sg13_hv_pmos w=80u l=4u ng=20
+xtail  TAIL  IB VDDA VDDA sg13_hv_pmos w=100u l=4u ng=25   ; 62.5 uA, recovers the P2 settling the C3 resistors cost
 xinp   FOLDN GP TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12    ; large gate area for flicker noise
 xinn   FOLDP GN TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
 xctail TAIL  VDDA cap_cmim w=36.5u l=36.5u                   ; 2 pF, gives the summing-node common mode the gate capacitance
 
 * FOLDED CASCODE
-xtopp  TOPP  IB   VDDA  VDDA sg13_hv_pmos w=40u l=4u ng=8
-xtopn  TOPN  IB   VDDA  VDDA sg13_hv_pmos w=40u l=4u ng=8
-xpcp   OUTP  VBPC TOPP  VDDA sg13_hv_pmos w=10u l=0.5u ng=2
-xpcn   OUTN  VBPC TOPN  VDDA sg13_hv_pmos w=10u l=0.5u ng=2
-xncp   OUTP  VBNC FOLDP VSS  sg13_hv_nmos w=10u l=1u ng=2
-xncn   OUTN  VBNC FOLDN VSS  sg13_hv_nmos w=10u l=1u ng=2
-xsnp   FOLDP VBN  VSS   VSS  sg13_hv_nmos w=20u l=4u ng=4
-xsnn   FOLDN VBN  VSS   VSS  sg13_hv_nmos w=20u l=4u ng=4
-xcmp   FOLDP CMFB VSS   VSS  sg13_hv_nmos w=20u l=4u ng=4
-xcmn   FOLDN CMFB VSS   VSS  sg13_hv_nmos w=20u l=4u ng=4
+xtopp  TOPP  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=10   ; scaled with the tail
+xtopn  TOPN  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=10
+xpcp   OUTP  VBPC TOPP  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=2 ; scaled to keep the top headroom
+xpcn   OUTN  VBPC TOPN  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=2
+xncp   OUTP  VBNC FOLDP VSS  sg13_hv_nmos w=12.5u l=1u ng=2
+xncn   OUTN  VBNC FOLDN VSS  sg13_hv_nmos w=12.5u l=1u ng=2
+xsnp   FOLDP VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5     ; scaled with the tail
+xsnn   FOLDN VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
+xcmp   FOLDP CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
+xcmn   FOLDN CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
 
 * CMFB
 xccp   CMS  OUTP cap_cmim w=8.1u l=8.1u
@@ -75,10 +75,15 @@ xdzp   BOTP DGND VSS  VSS sg13_hv_nmos w=5u l=0.45u ng=1
 xdzn   BOTN DREF VSS  VSS sg13_hv_nmos w=5u l=0.45u ng=1
 
 * C1 TOP PLATES
+* In P2 the C1 and C3 top plates reach their nodes through poly resistors, so both charges arrive with
+* time constants set by matched resistors. The C3 switches sit near mid-supply and lose most of their
+* drive at 3.0 V and -40 C. Without the resistors C3 lags C1 there and the summing node takes the difference.
 xtip   C1TP P1 VCMI VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xtin   C1TN P1 VCMI VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xtvp   C1TP P2 VGP  VSS sg13_hv_nmos w=4u l=0.45u ng=1
-xtvn   C1TN P2 VGN  VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xr1p   C1TP C1SP VSS rppd w=2u l=13.6u                         ; 1.8 kOhm
+xr1n   C1TN C1SN VSS rppd w=2u l=13.6u
+xtvp   C1SP P2 VGP  VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xtvn   C1SN P2 VGN  VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * Dummies on the summing nodes return the channel charge that the P2 switches draw when they close.
 * The summing-node common mode has little capacitance of its own until the CMFB responds.
 xdvp   VGP  P2B VGP VSS sg13_hv_nmos w=4u l=0.45u ng=1
@@ -92,10 +97,12 @@ xtcp   C3TP P1  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xtcpb  C3TP P1B VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 xtcn   C3TN P1  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xtcnb  C3TN P1B VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xtop   C3TP P2  OUTP VSS  sg13_hv_nmos w=4u l=0.45u ng=1
-xtopb  C3TP P2B OUTP VDDA sg13_hv_pmos w=8u l=0.4u ng=2
-xton   C3TN P2  OUTN VSS  sg13_hv_nmos w=4u l=0.45u ng=1
-xtonb  C3TN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=2
+xr3p   C3TP C3SP VSS rppd w=2u l=11.3u                        ; 1.5 kOhm, its switch has the higher resistance
+xr3n   C3TN C3SN VSS rppd w=2u l=11.3u
+xtop   C3SP P2  OUTP VSS  sg13_hv_nmos w=4u l=0.45u ng=1
+xtopb  C3SP P2B OUTP VDDA sg13_hv_pmos w=8u l=0.4u ng=2
+xton   C3SN P2  OUTN VSS  sg13_hv_nmos w=4u l=0.45u ng=1
+xtonb  C3SN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=2
 cwc3p  C3TP VSS 15f
 cwc3n  C3TN VSS 15f
 cwoutp OUTP VSS 30f

@@ -13,7 +13,7 @@ xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA VSS bias
 xint1 INP INN VREF W1N W1P VG1P VG1N VG1P VG1N CM1 CM1 D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB1 VCMI VCMO VDDA VSS int1
 xint2 W1P W1N W2N W2P VG2P VG2N VG2P VG2N CM2 CM2 P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB2 VCMI VCMO VDDA VSS int2
 xsum INP INN W1P W1N W2P W2N SP SN P1 P1B P1D P1DB P2 P2B P2D P2DB VCMI VCMO VCMC VDDA VSS qsum
-xcomp SP SN LATCH D DB DL VDDA VDDL VSS comp
+xcomp SP SN LATCH BIAS_EN D DB DL VDDA VDDL VSS comp
 
 * WIRE LOADS
 * Estimated from a floorplan of about 300 um by 250 um: phase lines run across every block, the rest are local.
