@@ -30,7 +30,7 @@ test: setup seq unit signoff
 
 # MAIN JOB
 main: setup seq
-	signoff sim signoff/nelka_sigma.toml conversion --corner tt --at dcin=$(DCIN)
+	signoff sim signoff/nelka_sigma.toml conversion --corner tt --samples 0 --at dcin=$(DCIN)
 
 clean:
 	rm -rf build spec

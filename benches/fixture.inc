@@ -1,8 +1,9 @@
-.subckt nelka_fixture VDDA VDDL VDRV VSS CLKIN PDIN SRCP SRCN CLK PD DOUT DVALID
+.subckt nelka_fixture VDDA VDDL VSS CLKIN PDIN SRCP SRCN CLK PD DOUT DVALID
 
 * DRIVERS
-xbclk CLK CLKIN VDRV VSS sg13g2_buf_1
-xbpd PD PDIN VDRV VSS sg13g2_buf_1
+* The chip's logic drives CLK and PD from the same VDDL as the macro.
+xbclk CLK CLKIN VDDL VSS sg13g2_buf_1
+xbpd PD PDIN VDDL VSS sg13g2_buf_1
 
 * INPUT AND REFERENCE
 rinp SRCP INP 1k
@@ -15,6 +16,6 @@ xdut VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID nelka_sigma
 
 * OUTPUT LOADS
 * Each output sees one flip-flop D input. The load flops are held in reset with a quiet clock.
-xldout qdout qndout VSS DOUT VSS VDRV VSS sg13g2_dfrbp_1
-xldvalid qdvalid qndvalid VSS DVALID VSS VDRV VSS sg13g2_dfrbp_1
+xldout qdout qndout VSS DOUT VSS VDDL VSS sg13g2_dfrbp_1
+xldvalid qdvalid qndvalid VSS DVALID VSS VDDL VSS sg13g2_dfrbp_1
 .ends nelka_fixture

@@ -3,16 +3,19 @@ nelka-sigma power-down current with the clock running
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
 
-* The OTA and switch nodes float in power-down, where the operating point has no solution without
-* a path to ground. 1 TOhm on every node gives it one and moves no current that the benches read.
-.option rshunt=1e12
+* The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
+* no operating point. In power-down many nodes are held only by open switches, and the solver does
+* not find one reliably.
+
+* Trapezoidal integration, which needs about 30% less time here than the configuration's gear.
+.option method=trap
 
 .param tper=195.3125n
+.param tramp=1u
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-vdrv vdrv 0 {vddl}
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddl vddl 0 pwl(0 0 {tramp} {vddl})
 
 * STIMULUS
 vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
@@ -20,22 +23,22 @@ vpd pdin 0 {vddl}
 vsrcp srcp 0 0.6
 vsrcn srcn 0 0.6
 
-xfix vdda vddl vdrv 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
 
 * The current is averaged over the last 10 whole periods of 24
-.tran 1n {24*tper}
+.tran 1n {tramp+24*tper} uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vdda) i(vddl)
+save v(clkin) i(vdda) i(vddl)
 run
-wrdata powerdown.dat v(clk) i(vdda) i(vddl)
+wrdata powerdown.dat v(clkin) i(vdda) i(vddl)
 
-* Logic supply absent, analog supply and clock present
-alter vddl dc=0
+* Logic supply absent, so the drivers of CLK and PD are unpowered as well
+alter @vddl[pwl] = [ 0 0 1e-6 0 ]
 run
-wrdata powerdown_novddl.dat v(clk) i(vdda) i(vddl)
+wrdata powerdown_novddl.dat v(clkin) i(vdda) i(vddl)
 .endc
 .end

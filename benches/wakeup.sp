@@ -3,17 +3,20 @@ nelka-sigma wake-up from power-down release to data-valid
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
 
-* The OTA and switch nodes float in power-down, where the operating point has no solution without
-* a path to ground. 1 TOhm on every node gives it one and moves no current that the benches read.
-.option rshunt=1e12
+* The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
+* no operating point. In power-down many nodes are held only by open switches, and the solver does
+* not find one reliably.
+
+* Trapezoidal integration, which needs about 30% less time here than the configuration's gear.
+.option method=trap
 
 .param tper=195.3125n
-.param trel=1u
+.param tramp=1u
+.param trel=2u
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-vdrv vdrv 0 {vddl}
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddl vddl 0 pwl(0 0 {tramp} {vddl})
 
 * STIMULUS
 vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
@@ -21,10 +24,10 @@ vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0)
 vsrcp srcp 0 0.6
 vsrcn srcn 0 0.6
 
-xfix vdda vddl vdrv 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
 
 * DVALID is due after about 67 periods; 100 leave room to see a slow one
-.tran 2n {trel+100*tper}
+.tran 2n {trel+100*tper} uic
 
 .control
 set num_threads=1

@@ -25,8 +25,11 @@ xst   pg kick ng VSS sg13_hv_nmos w=1u l=0.45u ng=1
 cwk   kick VSS 5f
 
 * CURRENT OUTPUTS
+* Pulled to VDDA in power-down, so every PMOS source in the OTAs is hard off and their nodes are defined.
 xib1  IB1 ng VSS VSS sg13_hv_nmos w=4u l=2u ng=2
 xib2  IB2 ng VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+xpd1  IB1 BIAS_EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
+xpd2  IB2 BIAS_EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
 cwib1 IB1 VSS 30f
 cwib2 IB2 VSS 30f
 

@@ -72,11 +72,14 @@ cw2a  xb2 VSS 10f
 cw2c  xd2 VSS 10f
 
 * LATCH
-* Keyed to the shifted ACLK so that it falls several ns before P1 rises.
-xln1  LATCH P1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xln2  LATCH a  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xlp1  nl    a  VDDA VDDA sg13_hv_pmos w=8u l=0.4u ng=1
-xlp2  LATCH P1 nl   VDDA sg13_hv_pmos w=8u l=0.4u ng=1
+* Keyed to the shifted ACLK so that it falls several ns before P1 rises. It is held low while BIAS_EN
+* is low, so the comparator rests precharged in power-down instead of in evaluation with open inputs.
+xln1  LATCH P1  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xln2  LATCH a   VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xln3  LATCH enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlp0  nl0   enb VDDA VDDA sg13_hv_pmos w=12u l=0.4u ng=2      ; wider, three in series set the LATCH rise
+xlp1  nl    a   nl0  VDDA sg13_hv_pmos w=12u l=0.4u ng=2
+xlp2  LATCH P1  nl   VDDA sg13_hv_pmos w=12u l=0.4u ng=2
 
 * BIAS_EN SHIFTER
 * Ratioed rather than cross-coupled, so there is one stable state with VDDL absent (BIAS_EN low) and the

@@ -51,7 +51,8 @@ First review
        the macro then draws about 180 uA.
      - minor
      - The BIAS_EN and RST shifters are ratioed, with a single stable state when VDDL is absent
-       (BIAS_EN low, RST high). The ACLK shifter is held low while BIAS_EN is low.
+       (BIAS_EN low, RST high), and their pull-downs are in series with a device gated by VDDL.
+       The ACLK shifter is held low while BIAS_EN is low.
      - powerdown prints idd_novddl_ua with VDDL at 0 V, held to 2 uA by the project row
        powerdown_novddl.
    * - R6
@@ -88,7 +89,8 @@ Second review
      - serious
      - k1 = 1/8 (C2 = 40 units, C3 resized, a1 = a2 = 16), which halves w1. peak_mv is now the
        worst phase 2 peak over alternating full-scale steps and steps taken with w1 preset to
-       its -6 dBFS extremes, both signs.
+       its -6 dBFS extremes, both signs. vg_step reads 53.1 mV at tt, 54.4 mV at ss_cold and
+       70.1 mV at ff_hot (schematic).
      - vg_step at every corner (row vg_peak).
    * - S2
      - A start-up circuit triggered by the BIAS_EN edge stays dead after a supply ramp with

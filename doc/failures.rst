@@ -14,6 +14,20 @@ the summing node jumps in proportion to w1 before the OTA can react. We moved to
 (C2 = 40 units, C3 = 6 units, a1 = a2 = 16), which halves w1, and vg_step now takes its worst
 peak over both kinds of step.
 
+Virtual-ground peak at ss_cold
+------------------------------
+
+After the move to k1 = 1/8, vg_step met 80 mV at tt (79.6 mV) and ff_hot (76.6 mV) but read
+136.5 mV at ss_cold, where even the zero-input steps gave 98 mV. The phase-2 switch of each C3
+is a transmission gate at VCMO (about 1.5 V), and at 3.0 V and -40 C it has only 0.5 V (NMOS) and
+0.26 V (PMOS) of overdrive. Its resistance was 2.1 times that of the C1 switch at 0.6 V there,
+against 1.3 to 1.5 times at the other corners, so C3's charge arrived late and the summing node,
+tied to the other output by the 8 pF of C2, took the difference. Wider gates alone could not
+hold the ratio over corners (a gate of twice the size gave 70.6 mV at ss_cold and 157 mV at
+ff_hot). Both top-plate paths now have an rppd resistor in series (1.8 kOhm for C1, 1.5 kOhm for
+C3), so matched resistors set both time constants, and OTA1 has 25% more current to keep the
+phase-2 settling. vg_step now reads 54.4 mV at ss_cold, 53.1 mV at tt and 70.1 mV at ff_hot.
+
 No operating point for the whole macro
 --------------------------------------
 
@@ -28,14 +42,17 @@ their own DC servo resistors.
 Whole-macro transients stopping at clock edges
 ----------------------------------------------
 
-With the default pivoting, the conversion runs stopped with "timestep too small" at clock edges
-at 4.4, 5.2, 7.5 and 12 to 14 us, and one at 50 us, with gear and with trap integration alike.
-ngspice names the first node that fails its convergence test, which was always a node of the
-fixture buffers. A run that saved every node showed the real event: the flops of the sequencer
-on ACLK were switching together, about 1 ns after the clock edge. Neither a larger rshunt, cshunt,
-a stronger fixture buffer, slower input edges nor the KLU solver cured it. A relative pivot
-threshold of 1e-2 (pivrel, default 1e-3) ran every case that had failed before, so the
-configuration sets it for every bench.
+The conversion runs stopped with "timestep too small" at 4.4, 5.2, 7.5, 12.2 and 13.4 us, and
+one at 50 us, with gear and with trap integration alike. ngspice names the first node that fails
+its convergence test, which was always a node of the fixture buffers, so the name did not point
+at the cause. A run that saved every node showed the real event. Each stop came on a rising
+edge of ACLK while the counter flops were switching together, and ACLK was driven straight from
+the X1 gate that combines the clock gate with PD, into nine flops and the clock generator. Its
+edge took about 0.3 ns to cross mid-rail. Larger rshunt, cshunt, gmin, tighter or looser
+tolerances, a smaller maximum step, backward Euler, the KLU solver, stronger fixture buffers and
+slower input edges each moved the stop to another edge but never removed it. With ACLK taken
+through a kit X4 buffer, three runs with gear and trap passed every edge that had stopped
+before, the whole 64-clock reset count included. The sequencer now contains that buffer.
 
 Supply current in power-down at ff_hot
 --------------------------------------

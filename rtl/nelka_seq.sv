@@ -32,7 +32,17 @@ module nelka_seq (
 
   // The gate's latch holds an open enable while CLK is high, so PD also closes ACLK
   // directly to stop the analog clocks at once.
-  assign ACLK = gated_clock & ~PD;
+  logic gated_clock_raw;
+
+  assign gated_clock_raw = gated_clock & ~PD;
+
+  // CLOCK BUFFER
+  // ACLK drives nine flops and the analog clock generator, more than the gate's X1 output can switch
+  // sharply.
+  sg13g2_buf_4 clock_buffer (
+      .X(ACLK),
+      .A(gated_clock_raw)
+  );
 
   // RESET COUNT
   logic [5:0] count;

@@ -132,16 +132,17 @@ def points_per_clock(table):
 
 # POWER-DOWN AND WAKE-UP
 
-def last_periods(table, periods=PERIODS):
+def last_periods(table, periods=PERIODS, clock="v(clk)"):
     """The last whole clock periods of a run, from rising edge to rising edge."""
-    rising = crossings(table["time"], table["v(clk)"], mid_level(table["v(clk)"]), rising=True)
+    rising = crossings(table["time"], table[clock], mid_level(table[clock]), rising=True)
     if len(rising) < periods + 1:
         raise MeasureError(f"only {max(len(rising) - 1, 0)} whole clock periods, {periods} needed")
     return rising[-periods - 1], rising[-1]
 
 
 def powerdown(table, periods=PERIODS):
-    start, stop = last_periods(table, periods)
+    """Supply current over whole periods of the clock source, which still runs when VDDL is absent."""
+    start, stop = last_periods(table, periods, clock="v(clkin)")
     return supply_ua(table, start, stop)
 
 
@@ -163,7 +164,7 @@ def wakeup(table):
 
 COLUMNS = {
     "conversion": ["time", "v(clk)", "v(dout)", "v(dvalid)", "v(srcp)", "v(srcn)", "i(vdda)", "i(vddl)"],
-    "powerdown": ["time", "v(clk)", "i(vdda)", "i(vddl)"],
+    "powerdown": ["time", "v(clkin)", "i(vdda)", "i(vddl)"],
     "wakeup": ["time", "v(pd)", "v(dvalid)"],
 }
 

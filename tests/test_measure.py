@@ -136,14 +136,14 @@ def test_powerdown_averages_whole_periods():
     clock = clock_wave(points)
     # A spike on each rising edge: only whole periods give its true mean.
     spike = -1e-3 * ((np.mod(points, PERIOD) < 1e-9))
-    table = {"time": points, "v(clk)": clock, "i(vdda)": spike - 0.5e-6, "i(vddl)": np.full_like(points, -0.1e-6)}
+    table = {"time": points, "v(clkin)": clock, "i(vdda)": spike - 0.5e-6, "i(vddl)": np.full_like(points, -0.1e-6)}
     expected = 1e-3 * 1e-9 / PERIOD * 1e6 + 0.6
     assert measure.powerdown(table) == pytest.approx(expected, rel=0.02)
 
 
 def test_powerdown_needs_ten_periods():
     points = np.arange(0, 5 * PERIOD, 0.1e-9)
-    table = {"time": points, "v(clk)": clock_wave(points), "i(vdda)": np.zeros_like(points),
+    table = {"time": points, "v(clkin)": clock_wave(points), "i(vdda)": np.zeros_like(points),
              "i(vddl)": np.zeros_like(points)}
     with pytest.raises(measure.MeasureError, match="whole clock periods"):
         measure.powerdown(table)
