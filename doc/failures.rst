@@ -33,11 +33,15 @@ No operating point for the whole macro
 
 The first conversion run stopped before time zero with every node at NaN, although each block
 found its operating point alone. The run converged once int1 and int2, or qsum, were left out.
-In power-down the bias is off and every switch between these blocks is open, so their OTA nodes,
-summing nodes and capacitor plates are held only by open switches and capacitors. The
-whole-macro decks now set rshunt to 1 TOhm, which gives each node a path to ground and moves
-less than 10 nA in all. The short benches do not use it, because 1 TOhm is also the value of
-their own DC servo resistors.
+In power-down the bias was off and every switch between these blocks open, so their OTA nodes,
+summing nodes and capacitor plates were held only by open switches and capacitors, and the
+comparator rested in evaluation with both inputs at 0 V. A 1 TOhm rshunt on every node got the
+operating point through at first, but it failed again after unrelated changes to the fixture
+(gmin and source stepping both gave up at tt and 125 C), so it was not a fix. Two changes were
+kept. The comparator's LATCH and the OTA bias currents IB1 and IB2 now have defined levels in
+power-down (LATCH low, IB at VDDA). The whole-macro benches take no operating point at all and
+start from zero with VDDA and VDDL ramping over 1 us and PD high, as the macro powers up. PD is
+released 1 us after the ramps end.
 
 Whole-macro transients stopping at clock edges
 ----------------------------------------------
@@ -52,7 +56,15 @@ edge took about 0.3 ns to cross mid-rail. Larger rshunt, cshunt, gmin, tighter o
 tolerances, a smaller maximum step, backward Euler, the KLU solver, stronger fixture buffers and
 slower input edges each moved the stop to another edge but never removed it. With ACLK taken
 through a kit X4 buffer, three runs with gear and trap passed every edge that had stopped
-before, the whole 64-clock reset count included. The sequencer now contains that buffer.
+before, the whole 64-clock reset count included, and the sequencer now contains that buffer.
+Stops did not end there. After the changes to the comparator, the shifters and int1, runs
+stopped again, now also during comparator decisions (5.67 us in wakeup at ss_cold and ff_hot,
+5.87 us in conversion at tt). With the fixture buffers moved from a separate driver supply onto
+VDDL, four test runs passed 13 us, and the runs now start from a supply ramp without an
+operating point (see above). This is not enough yet. In the CI run, 8 of the 12 conversion
+runs and 2 of the 3 wake-up runs still stopped, between 12.3 and 58.6 us, while the three
+power-down runs and the conversion runs at tt and at ss_cold with +0.6 V finished. The cause is
+still open and is on the pending list.
 
 Supply current in power-down at ff_hot
 --------------------------------------
