@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DCIN ?= 0.6
+STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all setup seq unit signoff test main clean
 
@@ -11,12 +12,19 @@ setup:
 	bash scripts/setup.sh
 
 # SEQUENCER NETLIST
-seq: build/seq/nelka_seq.sp
+seq: build/seq/nelka_seq.sp build/seq/nelka_seq_gl.vvp
 
-build/seq/nelka_seq.sp: rtl/nelka_seq.sv scripts/synth_seq.ys scripts/seq_netlist.py
+build/seq/nelka_seq.sp build/seq/nelka_seq_gl.v &: rtl/nelka_seq.sv scripts/synth_seq.ys scripts/seq_netlist.py
 	mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -s scripts/synth_seq.ys
-	$(PYTHON) scripts/seq_netlist.py build/seq/nelka_seq.json nelka_seq -o $@
+	$(PYTHON) scripts/seq_netlist.py build/seq/nelka_seq.json nelka_seq -o build/seq/nelka_seq.sp
+
+# The kit's cell models draw one "sorry: ifnone" line per edge path, because Icarus skips their specify
+# blocks, so the log is shown only when the compile fails.
+build/seq/nelka_seq_gl.vvp: build/seq/nelka_seq_gl.v
+	@test -n "$(PDK_ROOT)" || { echo "seq: PDK_ROOT is not set" >&2; exit 1; }
+	iverilog -g2005 -s nelka_seq_gl -o $@ build/seq/nelka_seq_gl.v $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v \
+		2> build/seq/iverilog.log || { cat build/seq/iverilog.log >&2; exit 1; }
 
 # OWN TESTS
 unit:
@@ -34,3 +42,29 @@ main: setup seq
 
 clean:
 	rm -rf build spec
+
+# INT1 LAYOUT
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/int1.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_png.py
+
+# SEQUENCER VIEWS
+# One conversion at tt with each view of the sequencer, then the bits after DVALID compared. The
+# transistor-level run takes about 40 CPU-minutes, so this stays out of CI.
+SEQ_COMPARE = build/seq-compare
+
+.PHONY: seq-compare
+
+seq-compare: seq
+	signoff sim signoff/nelka_sigma.toml conversion --corner tt --samples 0 --at dcin=0.6 --out $(SEQ_COMPARE)/cosim
+	signoff sim signoff/nelka_sigma.toml conversion_gates --corner tt --samples 0 --at dcin=0.6 --out $(SEQ_COMPARE)/gates
+	$(PYTHON) scripts/seq_compare.py $(SEQ_COMPARE)/cosim/spec/conversion/tt_dcin_0.6/conversion.dat \
+		$(SEQ_COMPARE)/gates/spec/conversion_gates/tt_dcin_0.6/conversion.dat > $(SEQ_COMPARE)/result.txt; \
+		status=$$?; cat $(SEQ_COMPARE)/result.txt; exit $$status

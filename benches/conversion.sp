@@ -7,12 +7,11 @@ nelka-sigma whole macro converting a DC input
 * no operating point. In power-down many nodes are held only by open switches, and the solver does
 * not find one reliably.
 
-* Trapezoidal integration, which needs about 30% less time here than the configuration's gear.
-.option method=trap
-
 .param tper=195.3125n
 .param tramp=1u
 .param trel=2u
+.param tstop={trel+330*tper}
+.csparam tstop={tstop}
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -24,16 +23,21 @@ vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0)
 vsrcp srcp 0 {0.6+dcin/2}
 vsrcn srcn 0 {0.6-dcin/2}
 
-xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture_cosim
 
 * PD release, synchroniser, 64 reset clocks, then 256 bits with a few periods to spare
-.tran 2n {trel+330*tper} uic
+.tran 2n {tstop} uic
 
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 once an XSPICE device is present, which adds time points to every
+* analog node. xtrtol keeps the default that the transistor-level runs use.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
+print tstop > conversion.stop
 run
 wrdata conversion.dat v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
 .endc

@@ -1,4 +1,14 @@
 .subckt nelka_fixture VDDA VDDL VSS CLKIN PDIN SRCP SRCN CLK PD DOUT DVALID
+xdrive VDDL VSS CLKIN PDIN SRCP SRCN CLK PD INP INN VREF DOUT DVALID nelka_drive
+xdut VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID nelka_sigma
+.ends nelka_fixture
+
+.subckt nelka_fixture_cosim VDDA VDDL VSS CLKIN PDIN SRCP SRCN CLK PD DOUT DVALID
+xdrive VDDL VSS CLKIN PDIN SRCP SRCN CLK PD INP INN VREF DOUT DVALID nelka_drive
+xdut VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID nelka_sigma_cosim
+.ends nelka_fixture_cosim
+
+.subckt nelka_drive VDDL VSS CLKIN PDIN SRCP SRCN CLK PD INP INN VREF DOUT DVALID
 
 * DRIVERS
 * The chip's logic drives CLK and PD from the same VDDL as the macro.
@@ -12,10 +22,8 @@ vref REFSRC VSS 1.2
 rref REFSRC VREF 20
 cref VREF VSS 100p
 
-xdut VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID nelka_sigma
-
 * OUTPUT LOADS
-* Each output sees one flip-flop D input. The load flops are held in reset with a quiet clock.
-xldout qdout qndout VSS DOUT VSS VDDL VSS sg13g2_dfrbp_1
-xldvalid qdvalid qndvalid VSS DVALID VSS VDDL VSS sg13g2_dfrbp_1
-.ends nelka_fixture
+* Each output sees the input of one kit inverter.
+xldout ndout DOUT VDDL VSS sg13g2_inv_1
+xldvalid ndvalid DVALID VDDL VSS sg13g2_inv_1
+.ends nelka_drive

@@ -1,11 +1,9 @@
 ota1_loop: first integrator loop gain in its P2 configuration
 .include ../cells/int1.sp
+.include ../cells/bias.sp
 
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
-vcmi VCMI 0 0.6
-vcmo VCMO 0 1.5
-ibias IB 0 10u
 vrefsrc REFSRC 0 1.2
 rref REFSRC VREF 20
 cref VREF 0 100p
@@ -13,6 +11,13 @@ vinp SRCP 0 0.6
 vinn SRCN 0 0.6
 rinp SRCP INP 1k
 rinn SRCN INN 1k
+
+* BIAS
+* vib1 only reads IB1. IB2 carries int2's bias diode.
+ren VDDA BIAS_EN 10k
+xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA 0 bias
+vib1 IB1 IB 0
+xib2 IB2 IB2 VDDA VDDA sg13_hv_pmos w=16u l=4u ng=4
 
 * PHASES HELD IN P2
 vp1   P1   0 0
@@ -41,9 +46,9 @@ iinjc 0 CMFB dc 0 ac 0
 * DC SERVOS
 * The summing and sense nodes have no DC path in P2. These set the operating point and sit
 * below 0.1 Hz, far under the band of interest.
-eservp SVP 0 value={0.6 + v(OUTN) - 1.5}
-eservn SVN 0 value={0.6 + v(OUTP) - 1.5}
-eservc SVC 0 value={0.9 + 20*((v(OUTP) + v(OUTN))/2 - 1.5)}
+eservp SVP 0 value={v(VCMI) + v(OUTN) - v(VCMO)}
+eservn SVN 0 value={v(VCMI) + v(OUTP) - v(VCMO)}
+eservc SVC 0 value={0.9 + 20*((v(OUTP) + v(OUTN))/2 - v(VCMO))}
 rservp SVP VGP 1G
 rservn SVN VGN 1G
 rservc SVC CMS 1G
@@ -52,6 +57,25 @@ xdut INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P
 
 .control
 set num_threads=1
+
+* OPERATING POINT
+op
+let ib1_ua = -1e6*i(vib1)
+let vcmi_v = v(VCMI)
+let vcmo_v = v(VCMO)
+let outcm = (v(OUTP) + v(OUTN))/2
+if ib1_ua < 2
+  echo "IB1 of $&ib1_ua uA: the bias cell did not start"
+  quit 1
+end
+if abs(outcm - vcmo_v) > 0.03
+  echo "output common mode $&outcm V against VCMO $&vcmo_v V"
+  quit 1
+end
+echo "ib1_ua = $&ib1_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "vcmo_v = $&vcmo_v"
+
 save v(VGP) v(VGN) v(GP) v(GN) v(OUTP) v(OUTN) v(CMS) v(CMFB) i(vinjp) i(vinjn) i(vinjc)
 
 * DM VOLTAGE INJECTION

@@ -1,17 +1,21 @@
 ota2_loop: second integrator loop gain in its P2 configuration
 .include ../cells/int2.sp
 .include ../cells/qsum.sp
+.include ../cells/bias.sp
 
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
-vcmi VCMI 0 0.6
-vcmo VCMO 0 1.5
-vcmc VCMC 0 1.5
-ibias IB 0 10u
+
+* BIAS
+* vib2 only reads IB2. IB1 carries int1's bias diode.
+ren VDDA BIAS_EN 10k
+xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA 0 bias
+vib2 IB2 IB 0
+xib1 IB1 IB1 VDDA VDDA sg13_hv_pmos w=16u l=4u ng=4
 
 * FIRST INTEGRATOR OUTPUTS AND INPUT
-vw1p SRC1P 0 1.5
-vw1n SRC1N 0 1.5
+vw1p SRC1P VCMO 0
+vw1n SRC1N VCMO 0
 rw1p SRC1P W1P 1k
 rw1n SRC1N W1N 1k
 vinp SRCP 0 0.6
@@ -44,15 +48,16 @@ iinjc 0 CMFB dc 0 ac 0
 * DC SERVOS
 * The summing and sense nodes have no DC path in P2. These set the operating point. The 1 TOhm
 * feed keeps them below 1 Hz, because 1 GOhm would still compete with the 0.3 pF on CMS at 10 Hz.
-eservp SVP 0 value={0.6 + v(OUTN) - 1.5}
-eservn SVN 0 value={0.6 + v(OUTP) - 1.5}
-eservc SVC 0 value={0.7 + 100*((v(OUTP) + v(OUTN))/2 - 1.5)}
+eservp SVP 0 value={v(VCMI) + v(OUTN) - v(VCMO)}
+eservn SVN 0 value={v(VCMI) + v(OUTP) - v(VCMO)}
+eservc SVC 0 value={0.7 + 100*((v(OUTP) + v(OUTN))/2 - v(VCMO))}
 rservp SVP VGP 1T
 rservn SVN VGN 1T
 rservc SVC CMS 1T
 
 * DEVICE UNDER TEST
-xdut W1P W1N OUTP OUTN VGP VGN GP GN CMS CMFB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDDA 0 int2
+vdd2 VDDA VDD2 0
+xdut W1P W1N OUTP OUTN VGP VGN GP GN CMS CMFB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDD2 0 int2
 cww2p OUTN 0 20f
 cww2n OUTP 0 20f
 
@@ -65,17 +70,27 @@ set num_threads=1
 
 * OPERATING POINT
 op
-let idd = -1e6*i(vdda)
+let ib2_ua = -1e6*i(vib2)
+let vcmi_v = v(VCMI)
+let vcmo_v = v(VCMO)
 let outcm = (v(OUTP) + v(OUTN))/2
-echo "ota2_idd_ua = $&idd"
-if abs(outcm - 1.5) > 0.03
-  echo "output common mode off: $&outcm V"
+if ib2_ua < 2
+  echo "IB2 of $&ib2_ua uA: the bias cell did not start"
   quit 1
 end
+if abs(outcm - vcmo_v) > 0.03
+  echo "output common mode $&outcm V against VCMO $&vcmo_v V"
+  quit 1
+end
+let idd = 1e6*i(vdd2)
 if idd < 20 or idd > 60
   echo "supply current out of range: $&idd uA"
   quit 1
 end
+echo "ota2_idd_ua = $&idd"
+echo "ib2_ua = $&ib2_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "vcmo_v = $&vcmo_v"
 
 save v(VGP) v(VGN) v(GP) v(GN) v(OUTP) v(OUTN) v(CMS) v(CMFB) i(vinjp) i(vinjn) i(vinjc)
 

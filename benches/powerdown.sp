@@ -1,21 +1,23 @@
-nelka-sigma power-down current with the clock running
+nelka-sigma power-down current with the clock running, with and without VDDL
 
 .include $ROOT/top/nelka_sigma.sp
-.include $ROOT/benches/fixture.inc
 
 * The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
 * no operating point. In power-down many nodes are held only by open switches, and the solver does
 * not find one reliably.
 
-* Trapezoidal integration, which needs about 30% less time here than the configuration's gear.
-.option method=trap
-
 .param tper=195.3125n
 .param tramp=1u
+.param tstop={tramp+24*tper}
+.csparam tstop={tstop}
+.csparam tramp={tramp}
+.csparam vdriver={vddl}
 
 * SUPPLIES
+* vdrv feeds the CLK and PD drivers. It follows VDDL except in the last run, where it stays up.
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddl vddl 0 pwl(0 0 {tramp} {vddl})
+vdrv vdrv 0 pwl(0 0 {tramp} {vddl})
 
 * STIMULUS
 vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
@@ -23,22 +25,43 @@ vpd pdin 0 {vddl}
 vsrcp srcp 0 0.6
 vsrcn srcn 0 0.6
 
-xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+* FIXTURE
+* The pins are driven and loaded as in benches/fixture.inc, but the CLK and PD buffers hang from vdrv.
+xbclk clk clkin vdrv 0 sg13g2_buf_1
+xbpd pd pdin vdrv 0 sg13g2_buf_1
+rinp srcp inp 1k
+rinn srcn inn 1k
+vref refsrc 0 1.2
+rref refsrc vref 20
+cref vref 0 100p
+xdut vdda vddl 0 inp inn vref clk pd dout dvalid nelka_sigma
+xldout qdout qndout 0 dout 0 vddl 0 sg13g2_dfrbp_1
+xldvalid qdvalid qndvalid 0 dvalid 0 vddl 0 sg13g2_dfrbp_1
 
-* The current is averaged over the last 10 whole periods of 24
-.tran 1n {tramp+24*tper} uic
+* The currents are averaged over the last 10 whole periods of 24
+.tran 1n {tstop} uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clkin) i(vdda) i(vddl)
-run
-wrdata powerdown.dat v(clkin) i(vdda) i(vddl)
+set numdgt=12
+print tstop > powerdown.stop
+save v(clkin) i(vdda) i(vddl) i(vdrv)
 
-* Logic supply absent, so the drivers of CLK and PD are unpowered as well
-alter @vddl[pwl] = [ 0 0 1e-6 0 ]
+* BOTH SUPPLIES UP
 run
-wrdata powerdown_novddl.dat v(clkin) i(vdda) i(vddl)
+wrdata powerdown.dat v(clkin) i(vdda) i(vddl) i(vdrv)
+
+* VDDL ABSENT, DRIVERS UNPOWERED WITH IT
+alter @vddl[pwl] = [ 0 0 1e-6 0 ]
+alter @vdrv[pwl] = [ 0 0 1e-6 0 ]
+run
+wrdata powerdown_novddl.dat v(clkin) i(vdda) i(vddl) i(vdrv)
+
+* VDDL ABSENT, DRIVERS UP
+alter @vdrv[pwl] = [ 0 0 $&tramp $&vdriver ]
+run
+wrdata powerdown_novddl_driven.dat v(clkin) i(vdda) i(vddl) i(vdrv)
 .endc
 .end

@@ -2,21 +2,21 @@ vg_step: first integrator summing-node excursion for full-scale DAC steps
 .include ../cells/int1.sp
 .include ../cells/clkgen.sp
 .include ../cells/qsum.sp
+.include ../cells/bias.sp
 
 * SUPPLIES AND REFERENCES
 vdda VDDA 0 {vdd}
 vddl VDDL 0 {vddl}
-vcmi VCMI 0 0.6
-vcmo VCMO 0 1.5
-vcmc VCMC 0 1.5
-ibias IB 0 10u
 vrefsrc REFSRC 0 1.2
 rref REFSRC VREF 20
 cref VREF 0 100p
 
 * CLOCKS
-* RST_L is released at the rising clock edge that starts clock 2.
-vaclk ACLK 0 pulse(0 {vddl} 10n 1n 1n 96.65625n 195.3125n)
+* ACLK reaches clkgen from a kit buffer on VDDL, as in dac_timing. RST_L is released at the rising
+* clock edge that starts clock 2.
+.param tper=195.3125n
+vaclk ACLKIN 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+xbaclk ACLK ACLKIN VDDL 0 sg13g2_buf_4
 venl BIAS_EN_L 0 {vddl}
 vrstl RST_L 0 pwl(0 {vddl} 400.6250n {vddl} 401.6250n 0)
 xclk ACLK BIAS_EN_L RST_L P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RST BIAS_EN VDDA VDDL 0 clkgen
@@ -29,8 +29,30 @@ cwp2b P2B 0 60f
 cwp2d P2D 0 60f
 cwp2db P2DB 0 60f
 cwrst RST 0 40f
+cwen BIAS_EN 0 10f
+cwaclk ACLK 0 10f
 * The operating point needs the clock generator latches placed in P2 and reset.
 .nodeset v(P1)=0 v(P1D)=0 v(P1B)={vdd} v(P1DB)={vdd} v(P2)={vdd} v(P2D)={vdd} v(P2B)=0 v(P2DB)=0 v(RST)={vdd}
+
+* BIAS
+* The bias cell is enabled through the clock generator's own BIAS_EN shifter. vib1 only reads IB1.
+xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA 0 bias
+vib1 IB1 IB 0
+xib2 IB2 IB2 VDDA VDDA sg13_hv_pmos w=16u l=4u ng=4        ; int2's own bias diode
+cwib1 IB1 0 20f
+cwib2 IB2 0 20f
+cwcmi VCMI 0 40f
+cwcmo VCMO 0 40f
+cwcmc VCMC 0 10f
+
+* REFERENCE HOLD
+* In reset the OTA outputs are tied to VCMO with their common-mode loop open, and the operating point
+* leaves VCMO about 0.45 V high, which the divider takes several microseconds to recover. These clamps
+* hold the three levels at the divider's own ratio until just after RST falls, and carry no current after.
+vhold HOLD 0 pwl(0 1 410n 1 420n 0)
+bhcmi VCMI 0 i=1m*v(HOLD)*(v(VCMI) - 2/11*v(xbias.top))
+bhcmo VCMO 0 i=1m*v(HOLD)*(v(VCMO) - 5/11*v(xbias.top))
+bhcmc VCMC 0 i=1m*v(HOLD)*(v(VCMC) - 5/11*v(xbias.top))
 
 * STEP SEQUENCE
 * w1 = OUTN - OUTP and u are differential, v is +1.2 V for D = 1, and each step adds (u - v)/8.
@@ -47,17 +69,25 @@ cwrst RST 0 40f
 * every clock within 5% of an extreme takes a step of the opposite sign, up to 1.8 V.
 
 * BIT
-* Changes 2.5 ns after ACLK falls, shortly after P1, as the comparator would.
+* D and DB reach their final level tbit after the ACLK source falls. That is the slowest settling that
+* dac_timing measured (ss_cold, 4.32 ns after ACLK falls at clkgen's input) plus 0.18 ns of the ACLK
+* buffer at that corner. tfirst is the settling time in clock 0.
+.param tbit=4.50n
+.param tfirst={10n+tper/2+0.15n+tbit}
 vd D 0 pwl(
-+ 0.0000n {vdd} 305.4688n {vdd} 305.9688n 0 696.0938n 0 696.5938n {vdd} 891.4062n {vdd}
-+ 891.9062n 0 1086.7188n 0 1087.2188n {vdd} 1282.0312n {vdd} 1282.5312n 0 1477.3438n 0
-+ 1477.8438n {vdd} 1672.6562n {vdd} 1673.1562n 0 2063.2812n 0 2063.7812n {vdd} 2649.2188n {vdd}
-+ 2649.7188n 0 3235.1562n 0 3235.6562n {vdd})
++ 0 {vdd} {tfirst+1*tper-0.5n} {vdd} {tfirst+1*tper} 0
++ {tfirst+3*tper-0.5n} 0 {tfirst+3*tper} {vdd} {tfirst+4*tper-0.5n} {vdd} {tfirst+4*tper} 0
++ {tfirst+5*tper-0.5n} 0 {tfirst+5*tper} {vdd} {tfirst+6*tper-0.5n} {vdd} {tfirst+6*tper} 0
++ {tfirst+7*tper-0.5n} 0 {tfirst+7*tper} {vdd} {tfirst+8*tper-0.5n} {vdd} {tfirst+8*tper} 0
++ {tfirst+10*tper-0.5n} 0 {tfirst+10*tper} {vdd} {tfirst+13*tper-0.5n} {vdd} {tfirst+13*tper} 0
++ {tfirst+16*tper-0.5n} 0 {tfirst+16*tper} {vdd})
 vdb DB 0 pwl(
-+ 0.0000n 0 305.4688n 0 305.9688n {vdd} 696.0938n {vdd} 696.5938n 0 891.4062n 0
-+ 891.9062n {vdd} 1086.7188n {vdd} 1087.2188n 0 1282.0312n 0 1282.5312n {vdd} 1477.3438n {vdd}
-+ 1477.8438n 0 1672.6562n 0 1673.1562n {vdd} 2063.2812n {vdd} 2063.7812n 0 2649.2188n 0
-+ 2649.7188n {vdd} 3235.1562n {vdd} 3235.6562n 0)
++ 0 0 {tfirst+1*tper-0.5n} 0 {tfirst+1*tper} {vdd}
++ {tfirst+3*tper-0.5n} {vdd} {tfirst+3*tper} 0 {tfirst+4*tper-0.5n} 0 {tfirst+4*tper} {vdd}
++ {tfirst+5*tper-0.5n} {vdd} {tfirst+5*tper} 0 {tfirst+6*tper-0.5n} 0 {tfirst+6*tper} {vdd}
++ {tfirst+7*tper-0.5n} {vdd} {tfirst+7*tper} 0 {tfirst+8*tper-0.5n} 0 {tfirst+8*tper} {vdd}
++ {tfirst+10*tper-0.5n} {vdd} {tfirst+10*tper} 0 {tfirst+13*tper-0.5n} 0 {tfirst+13*tper} {vdd}
++ {tfirst+16*tper-0.5n} {vdd} {tfirst+16*tper} 0)
 cwd D 0 20f
 cwdb DB 0 20f
 
@@ -82,22 +112,29 @@ cww1p OUTN 0 20f
 cww1n OUTP 0 20f
 
 * P1 LOADS
-* The sum is the real cell. The second integrator C4 (0.7 pF a side) is modelled by its sampling switches.
+* The sum is the real cell. The second integrator's C4 is its 2 units a side with int2's switches, and
+* its summing node, which sits at VCMI, is taken as VCMI itself.
 xsum INP INN OUTN OUTP VCMO VCMO SP SN P1 P1B P1D P1DB P2 P2B P2D P2DB VCMI VCMO VCMC VDDA 0 qsum
 xc4sp  C4P P1D  OUTN 0    sg13_hv_nmos w=2u l=0.45u
 xc4spb C4P P1DB OUTN VDDA sg13_hv_pmos w=4u l=0.4u
 xc4rp  C4P P2D  VCMO 0    sg13_hv_nmos w=2u l=0.45u
 xc4rpb C4P P2DB VCMO VDDA sg13_hv_pmos w=4u l=0.4u
-cc4p   C4P VCMI 0.7p
+xc4tp  C4TP P1 VCMI 0 sg13_hv_nmos w=1u l=0.45u
+xc4vp  C4TP P2 VCMI 0 sg13_hv_nmos w=1u l=0.45u
+xc4p1  C4TP C4P cap_cmim w=11.5u l=11.5u
+xc4p2  C4TP C4P cap_cmim w=11.5u l=11.5u
 xc4sn  C4N P1D  OUTP 0    sg13_hv_nmos w=2u l=0.45u
 xc4snb C4N P1DB OUTP VDDA sg13_hv_pmos w=4u l=0.4u
 xc4rn  C4N P2D  VCMO 0    sg13_hv_nmos w=2u l=0.45u
 xc4rnb C4N P2DB VCMO VDDA sg13_hv_pmos w=4u l=0.4u
-cc4n   C4N VCMI 0.7p
+xc4tn  C4TN P1 VCMI 0 sg13_hv_nmos w=1u l=0.45u
+xc4vn  C4TN P2 VCMI 0 sg13_hv_nmos w=1u l=0.45u
+xc4n1  C4TN C4N cap_cmim w=11.5u l=11.5u
+xc4n2  C4TN C4N cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-save v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
+save i(vib1) v(VCMI) v(VCMO) v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
 + v(xdut.c3tp) v(xdut.c3tn) v(xdut.botp) v(xdut.botn)
 tran 0.1n 3560n
 
@@ -406,6 +443,30 @@ let charge_big = charge[2]
 if charge[3] > charge_big
   let charge_big = charge[3]
 end
+* BIAS DURING THE WINDOWS
+let tbias = 1.0000e-08 + 3*1.9531250e-07
+let ibias = -i(vib1)
+let mib1 = -1e9
+meas tran mib1 avg ibias from=$&tbias to=3500n
+let mvcmi = -1e9
+meas tran mvcmi avg v(VCMI) from=$&tbias to=3500n
+let mvcmo = -1e9
+meas tran mvcmo avg v(VCMO) from=$&tbias to=3500n
+let mvcmo0 = -1e9
+meas tran mvcmo0 find v(VCMO) at=$&tbias
+let mvcmo1 = -1e9
+meas tran mvcmo1 find v(VCMO) at=3500n
+if mib1 < -1e8 | mvcmi < -1e8 | mvcmo < -1e8 | mvcmo0 < -1e8 | mvcmo1 < -1e8
+  echo "bias measurement failed"
+  quit 1
+end
+if mib1 < 2e-6
+  echo "IB1 of $&mib1 A: the bias cell did not start"
+  quit 1
+end
+let ib1_ua = 1e6*mib1
+let drift = 1e3*(mvcmo1 - mvcmo0)
+
 echo "peak_mv = $&peak_all"
 echo "peak_nom_mv = $&peak_nom"
 echo "peak_w1_mv = $&peak_w1"
@@ -415,5 +476,9 @@ echo "charge_6db_pct = $&charge_big"
 echo "phi1_peak_mv = $&phi1"
 echo "out1_err_mv = $&out1err"
 echo "inp_err_uv = $&inperr"
+echo "ib1_ua = $&ib1_ua"
+echo "vcmi_v = $&mvcmi"
+echo "vcmo_v = $&mvcmo"
+echo "vcmo_drift_mv = $&drift"
 .endc
 .end

@@ -1,4 +1,4 @@
-nelka-sigma wake-up from power-down release to data-valid
+nelka-sigma wake-up from power-down release to data-valid, twice
 
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
@@ -7,34 +7,41 @@ nelka-sigma wake-up from power-down release to data-valid
 * no operating point. In power-down many nodes are held only by open switches, and the solver does
 * not find one reliably.
 
-* Trapezoidal integration, which needs about 30% less time here than the configuration's gear.
-.option method=trap
-
 .param tper=195.3125n
 .param tramp=1u
 .param trel=2u
+
+* PD is asserted 82 periods after the first release, which leaves at least 10 converted clocks after a
+* DVALID at 72 periods or less. The second release is followed by 103 periods, so a wake-up up to the
+* 20 us limit is still seen.
+.param tsleep={trel+82*tper}
+.param trel2={tsleep+1u}
+.param tstop={trel2+103*tper}
+.csparam tstop={tstop}
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddl vddl 0 pwl(0 0 {tramp} {vddl})
 
 * STIMULUS
+* 0.6 V differential, so the integrators hold charge when PD cuts the conversion short.
 vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
-vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0)
-vsrcp srcp 0 0.6
-vsrcn srcn 0 0.6
+vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0 {tsleep} 0 {tsleep+0.3n} {vddl} {trel2} {vddl} {trel2+0.3n} 0)
+vsrcp srcp 0 0.9
+vsrcn srcn 0 0.3
 
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
 
-* DVALID is due after about 67 periods; 100 leave room to see a slow one
-.tran 2n {trel+100*tper} uic
+.tran 2n {tstop} uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(dvalid)
+set numdgt=12
+save v(clk) v(pd) v(dvalid) i(vddl)
+print tstop > wakeup.stop
 run
-wrdata wakeup.dat v(pd) v(dvalid)
+wrdata wakeup.dat v(clk) v(pd) v(dvalid) i(vddl)
 .endc
 .end

@@ -47,13 +47,10 @@ xsgp1  CSGP P1   CMS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsgn1  CSGN P1   CMS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsgp2  CSGP P2   VBN  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsgn2  CSGN P2   VBN  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
-cwcms  CMS  VSS 10f
 
 * INPUT SWITCHES
 xsip   BOTP P1D  INP  VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 xsin   BOTN P1D  INN  VSS  sg13_hv_nmos w=4u l=0.45u ng=1
-cwbotp BOTP VSS 20f
-cwbotn BOTN VSS 20f
 
 * DAC GATING
 * DREF sends the P plates to VREF and the N plates to VSS (D = 1), DGND the reverse.
@@ -65,8 +62,6 @@ xggp1  GGX  P2DB VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 xggp2  DGND D    GGX  VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 xggn1  DGND P2DB VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xggn2  DGND D    VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-cwdref DREF VSS 15f
-cwdgnd DGND VSS 15f
 
 * DAC SWITCHES
 xdrp   BOTP DREF VREF VSS sg13_hv_nmos w=10u l=0.45u ng=2      ; only 1.8 V of drive at 3.0 V with body effect
@@ -88,8 +83,6 @@ xtvn   C1SN P2 VGN  VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * The summing-node common mode has little capacitance of its own until the CMFB responds.
 xdvp   VGP  P2B VGP VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xdvn   VGN  P2B VGN VSS sg13_hv_nmos w=4u l=0.45u ng=1
-cwvgp  VGP  VSS 20f
-cwvgn  VGN  VSS 20f
 
 * C3 TOP PLATES
 * INP's C3 lands on OUTP, the output that moves with its bottom plate.
@@ -103,10 +96,6 @@ xtop   C3SP P2  OUTP VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 xtopb  C3SP P2B OUTP VDDA sg13_hv_pmos w=8u l=0.4u ng=2
 xton   C3SN P2  OUTN VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 xtonb  C3SN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=2
-cwc3p  C3TP VSS 15f
-cwc3n  C3TN VSS 15f
-cwoutp OUTP VSS 30f
-cwoutn OUTN VSS 30f
 
 * RESET
 * Both sides are tied to the reference levels, which shorts them and keeps the common modes in place.

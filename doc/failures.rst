@@ -63,8 +63,33 @@ stopped again, now also during comparator decisions (5.67 us in wakeup at ss_col
 VDDL, four test runs passed 13 us, and the runs now start from a supply ramp without an
 operating point (see above). This is not enough yet. In the CI run, 8 of the 12 conversion
 runs and 2 of the 3 wake-up runs still stopped, between 12.3 and 58.6 us, while the three
-power-down runs and the conversion runs at tt and at ss_cold with +0.6 V finished. The cause is
-still open and is on the pending list.
+power-down runs and the conversion runs at tt and at ss_cold with +0.6 V finished. The two
+causes are described in the next two entries.
+
+Trapezoidal ringing at the phase edges
+--------------------------------------
+
+The whole-macro decks overrode the configuration's gear integration with trap. At ss_cold and
+-0.6 V the conversion stopped 3.5 ns after a CLK falling edge, where the VDDL current changed sign
+at every time step and grew from 18 uA to 650 uA while the step fell to 2.5e-21 s. Trapezoidal
+integration rings on a stiff node after a fast edge. The decks now use the configuration's gear.
+With gear, the mismatch sample that had not been rerun (tt, -0.6 V, sample 3) converts at
+0.00 %FS.
+
+NaN in the fixture's clock buffer at a source corner
+----------------------------------------------------
+
+With gear, one run still stopped (tt, -0.6 V, mismatch sample 2, at 5.17578 us), at the exact
+start of a CLKIN ramp with every node static. We reran it from a copy of its run folder,
+stopped it after the same number of time points (``stop after``, which keeps the trajectory) and
+changed only the source ahead of the resumed step. With ``set ngdebug`` the first stage of the
+fixture's CLK buffer (a kit sg13g2_buf_1 whose input was the ideal PULSE source) went to NaN at
+every step size, so no tolerance or step could pass it. A rise time of 0.31 ns instead of
+0.3 ns, or the same edge 0.1 ns later, passed the point. The failure belongs to a kit gate driven
+straight by the corner of an ideal piecewise-linear source, at one exact state. The fixture now
+feeds CLK and PD to its kit buffers through 1 kOhm, a real source impedance, so no MOS gate sees
+an ideal source corner. The same case then converted to the end at 0.00 %FS (2995 CPU seconds
+with the sequencer as kit transistors, under an 8-way load).
 
 Supply current in power-down at ff_hot
 --------------------------------------

@@ -12,10 +12,18 @@ module nelka_seq (
 
   localparam int RESET_CLOCKS = 64;
 
+  // FREE-RUNNING CLOCK
+  // PD stops the clock ahead of the synchroniser and the clock gate, so that no flop or latch toggles
+  // in power-down and ACLK stops at once. A release while CLK is high gives the first flop an edge
+  // with its reset, and the second flop still takes the level on a true CLK edge.
+  logic sync_clock;
+
+  assign sync_clock = CLK & ~PD;
+
   // RELEASE SYNCHRONISER
   logic [1:0] release_sync;
 
-  always_ff @(posedge CLK or posedge PD)
+  always_ff @(posedge sync_clock or posedge PD)
     if (PD) release_sync <= 2'b00;
     else    release_sync <= {release_sync[0], 1'b1};
 
@@ -26,22 +34,16 @@ module nelka_seq (
 
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gated_clock),
-      .CLK (CLK),
+      .CLK (sync_clock),
       .GATE(release_sync[1])
   );
-
-  // The gate's latch holds an open enable while CLK is high, so PD also closes ACLK
-  // directly to stop the analog clocks at once.
-  logic gated_clock_raw;
-
-  assign gated_clock_raw = gated_clock & ~PD;
 
   // CLOCK BUFFER
   // ACLK drives nine flops and the analog clock generator, more than the gate's X1 output can switch
   // sharply.
   sg13g2_buf_4 clock_buffer (
       .X(ACLK),
-      .A(gated_clock_raw)
+      .A(gated_clock)
   );
 
   // RESET COUNT

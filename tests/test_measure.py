@@ -131,60 +131,251 @@ def test_dvalid_never_high_fails():
 
 # POWER-DOWN
 
+def powerdown_table(periods=24, idda=-0.5e-6, iddl=-0.1e-6, idrv=-0.05e-6):
+    points = np.arange(0, periods * PERIOD, 0.1e-9)
+    return {"time": points, "v(clkin)": clock_wave(points), "i(vdda)": np.full_like(points, idda),
+            "i(vddl)": np.full_like(points, iddl), "i(vdrv)": np.full_like(points, idrv)}
+
+
 def test_powerdown_averages_whole_periods():
-    points = np.arange(0, 20 * PERIOD, 0.1e-9)
-    clock = clock_wave(points)
+    table = powerdown_table(periods=20)
     # A spike on each rising edge: only whole periods give its true mean.
-    spike = -1e-3 * ((np.mod(points, PERIOD) < 1e-9))
-    table = {"time": points, "v(clkin)": clock, "i(vdda)": spike - 0.5e-6, "i(vddl)": np.full_like(points, -0.1e-6)}
-    expected = 1e-3 * 1e-9 / PERIOD * 1e6 + 0.6
-    assert measure.powerdown(table) == pytest.approx(expected, rel=0.02)
+    table["i(vdda)"] = table["i(vdda)"] - 1e-3 * (np.mod(table["time"], PERIOD) < 1e-9)
+    expected = 1e-3 * 1e-9 / PERIOD * 1e6 + 0.5
+    result = measure.powerdown(table)
+    assert result["vdda"] == pytest.approx(expected, rel=0.02)
+    assert result["vddl"] == pytest.approx(0.1)
+    assert result["driver"] == pytest.approx(0.05)
 
 
 def test_powerdown_needs_ten_periods():
-    points = np.arange(0, 5 * PERIOD, 0.1e-9)
-    table = {"time": points, "v(clkin)": clock_wave(points), "i(vdda)": np.zeros_like(points),
-             "i(vddl)": np.zeros_like(points)}
     with pytest.raises(measure.MeasureError, match="whole clock periods"):
-        measure.powerdown(table)
+        measure.powerdown(powerdown_table(periods=5))
+
+
+def write_powerdown(folder, tstop=24 * PERIOD - 0.1e-9, undriven=None, driven=None):
+    write_table(folder / "powerdown.dat", powerdown_table())
+    write_table(folder / "powerdown_novddl.dat", undriven or powerdown_table(idda=-0.3e-6, iddl=0.0, idrv=0.0))
+    write_table(folder / "powerdown_novddl_driven.dat", driven or powerdown_table(idda=-0.4e-6, iddl=-0.2e-6))
+    (folder / "powerdown.stop").write_text(f"tstop = {tstop:.12e}\n")
+
+
+def test_powerdown_figures(tmp_path):
+    write_powerdown(tmp_path)
+    result = measure.figures("powerdown", tmp_path)
+    assert result["idd_vdda_ua"] == pytest.approx(0.5)
+    assert result["idd_vddl_ua"] == pytest.approx(0.15)
+    assert result["idd_ua"] == pytest.approx(0.65)
+    assert result["idd_novddl_undriven_ua"] == pytest.approx(0.3)
+    # The supply that stays up for the drivers is not the macro's, so it is left out.
+    assert result["idd_novddl_driven_ua"] == pytest.approx(0.6)
+    assert result["idd_novddl_ua"] == pytest.approx(0.6)
+
+
+def test_powerdown_worse_case_is_held(tmp_path):
+    write_powerdown(tmp_path, undriven=powerdown_table(idda=-1.5e-6, iddl=0.0, idrv=0.0))
+    result = measure.figures("powerdown", tmp_path)
+    assert result["idd_novddl_undriven_ua"] == pytest.approx(1.5)
+    assert result["idd_novddl_ua"] == pytest.approx(1.5)
+
+
+def test_truncated_second_run_fails(tmp_path):
+    # An aborted run still writes its table: 12 periods of a run that asked for 24.
+    write_powerdown(tmp_path, driven=powerdown_table(periods=12))
+    with pytest.raises(measure.MeasureError, match="powerdown_novddl_driven.dat: table ends at"):
+        measure.figures("powerdown", tmp_path)
 
 
 # WAKE-UP
 
-def test_wakeup_counts_from_pd_fall():
-    points = np.arange(0, 20e-6, 1e-9)
-    table = {"time": points, "v(pd)": step_wave(points, 1e-6, rising=False),
-             "v(dvalid)": step_wave(points, 14.1e-6)}
-    assert measure.wakeup(table) == pytest.approx(13.1, abs=0.01)
+def wakeup_table(first=13.1e-6, second=13.3e-6, release=2e-6, assert_at=18e-6, again=19e-6, fall_delay=5e-9,
+                 iddl=-3e-6, stop=34e-6):
+    points = np.arange(0, stop, 1e-9)
+    # PD comes up with VDDL at 0.5 us, as the pin does in the deck.
+    pd = (step_wave(points, 0.5e-6) - step_wave(points, release) + step_wave(points, assert_at)
+          - step_wave(points, again))
+    dvalid = (step_wave(points, release + first) - step_wave(points, assert_at + fall_delay)
+              + step_wave(points, again + second))
+    return {"time": points, "v(clk)": clock_wave(points), "v(pd)": pd, "v(dvalid)": dvalid,
+            "i(vddl)": np.full_like(points, iddl)}
+
+
+def test_wakeup_takes_the_worse_release():
+    result = measure.wakeup(wakeup_table(first=13.1e-6, second=13.3e-6))
+    assert result["time_first_us"] == pytest.approx(13.1, abs=0.01)
+    assert result["time_second_us"] == pytest.approx(13.3, abs=0.01)
+    assert result["time_us"] == pytest.approx(13.3, abs=0.01)
+    assert result["dvalid_fall_ns"] == pytest.approx(5.25, abs=0.3)
+    assert result["idd_logic_ua"] == pytest.approx(3.0)
+    assert result["converted_clocks"] >= 10
+
+
+def test_wakeup_reset_clock_current_window():
+    # The VDDL current steps up 64 periods before DVALID: the window must hold the high part only.
+    table = wakeup_table()
+    dvalid_at = 2e-6 + 13.1e-6
+    table["i(vddl)"] = np.where((table["time"] > dvalid_at - 66 * PERIOD) & (table["time"] < dvalid_at),
+                                -5e-6, -1e-6)
+    assert measure.wakeup(table)["idd_logic_ua"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_wakeup_dvalid_must_fall_within_a_period():
+    with pytest.raises(measure.MeasureError, match="more than one clock period"):
+        measure.wakeup(wakeup_table(fall_delay=300e-9))
+
+
+def test_wakeup_dvalid_must_fall():
+    table = wakeup_table()
+    table["v(dvalid)"] = step_wave(table["time"], 2e-6 + 13.1e-6)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.wakeup(table)
+
+
+def test_wakeup_needs_converted_clocks():
+    # PD asserted 1 us after DVALID is only 5 clocks of conversion.
+    with pytest.raises(measure.MeasureError, match="clocks after DVALID"):
+        measure.wakeup(wakeup_table(assert_at=16.1e-6, again=17e-6))
+
+
+def test_wakeup_needs_both_releases():
+    table = wakeup_table()
+    table["v(pd)"] = step_wave(table["time"], 0.5e-6) - step_wave(table["time"], 2e-6)
+    with pytest.raises(measure.MeasureError, match="PD falls 1 times"):
+        measure.wakeup(table)
+
+
+def test_wakeup_pd_asserted_twice_fails():
+    table = wakeup_table()
+    table["v(pd)"] = table["v(pd)"] + step_wave(table["time"], 25e-6) - step_wave(table["time"], 25.1e-6)
+    with pytest.raises(measure.MeasureError, match="PD falls 3 times"):
+        measure.wakeup(table)
+
+
+def test_wakeup_without_second_dvalid_fails():
+    table = wakeup_table(stop=30e-6)
+    with pytest.raises(measure.MeasureError, match="second PD release"):
+        measure.wakeup(table)
 
 
 def test_wakeup_ignores_dvalid_before_release():
     # A DVALID pulse ahead of PD release must not count, and the falling PD edge is the start.
-    points = np.arange(0, 20e-6, 1e-9)
-    dvalid = step_wave(points, 0.2e-6) - step_wave(points, 0.4e-6) + step_wave(points, 15e-6)
-    table = {"time": points, "v(pd)": step_wave(points, 2e-6, rising=False), "v(dvalid)": dvalid}
-    assert measure.wakeup(table) == pytest.approx(13.0, abs=0.01)
+    table = wakeup_table()
+    table["v(dvalid)"] = table["v(dvalid)"] + step_wave(table["time"], 0.2e-6) - step_wave(table["time"], 0.4e-6)
+    assert measure.wakeup(table)["time_first_us"] == pytest.approx(13.1, abs=0.01)
 
 
-def test_wakeup_without_dvalid_fails():
-    points = np.arange(0, 20e-6, 1e-9)
-    table = {"time": points, "v(pd)": step_wave(points, 1e-6, rising=False), "v(dvalid)": np.zeros_like(points)}
-    with pytest.raises(measure.MeasureError, match="never rises"):
-        measure.wakeup(table)
+# COMPARATOR TO DAC
+
+def dac_table(decisions=8, settle=4e-9, p2d_start=7e-9, input_v=0.85e-3, follow=True):
+    """ACLK falls at (k + 1/2) periods; D toggles every decision and reaches the rail settle later."""
+    vdda = 3.3
+    points = np.arange(0, (decisions + 1) * PERIOD, 0.05e-9)
+    aclk = clock_wave(points)
+    falls = (np.arange(decisions) + 0.5) * PERIOD + EDGE / 2
+    latch = np.zeros_like(points)
+    d = np.full_like(points, vdda)
+    p2d = np.zeros_like(points)
+    sign = np.zeros_like(points)
+    for index, fall in enumerate(falls):
+        high = (index % 2 == 0) == follow
+        latch += vdda * (np.clip((points - fall - 1e-9) / 0.2e-9, 0, 1) - np.clip((points - fall - PERIOD / 2) / 0.2e-9, 0, 1))
+        p2d += vdda * (np.clip((points - fall - p2d_start) / 1e-9, 0, 1)
+                       - np.clip((points - fall - PERIOD / 2 + 5e-9) / 1e-9, 0, 1))
+        level = vdda * np.clip((points - fall - settle + 0.5e-9) / 0.5e-9, 0, 1)
+        window = (points >= fall - PERIOD / 4) & (points < fall + 3 * PERIOD / 4)
+        d[points >= fall] = level[points >= fall] if high else vdda - level[points >= fall]
+        sign[window] = 1.0 if index % 2 == 0 else -1.0
+    return {
+        "time": points, "v(aclkin)": np.roll(aclk, 3), "v(aclk)": aclk, "v(latch)": latch, "v(d)": d,
+        "v(db)": vdda - d, "v(p2d)": p2d, "v(sp)": 1.5 + sign * input_v / 2, "v(sn)": 1.5 - sign * input_v / 2,
+        "v(vdda)": np.full_like(points, vdda), "v(vddl)": np.full_like(points, VDDL),
+    }
 
 
-# TABLES
+def test_dac_margin_from_settled_bit_to_p2d():
+    # D reaches 90% 4 ns - 0.05 ns after ACLK, and P2D leaves 10% at 7.1 ns.
+    result = measure.dac_timing(dac_table(settle=4e-9, p2d_start=7e-9))
+    assert result["d_settle_ns"] == pytest.approx(3.95, abs=0.06)
+    assert result["p2d_rise_ns"] == pytest.approx(7.1, abs=0.06)
+    assert result["dac_margin_ns"] == pytest.approx(3.15, abs=0.1)
+    assert result["input_max_mv"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_dac_late_bit_gives_negative_margin():
+    result = measure.dac_timing(dac_table(settle=9e-9, p2d_start=7e-9))
+    assert result["dac_margin_ns"] < -1.5
+
+
+def test_dac_input_above_1_mv_fails():
+    with pytest.raises(measure.MeasureError, match="comparator input up to"):
+        measure.dac_timing(dac_table(input_v=1.5e-3))
+
+
+def test_dac_stuck_bit_fails():
+    table = dac_table()
+    table["v(d)"] = np.full_like(table["time"], 3.3)
+    with pytest.raises(measure.MeasureError, match="D does not change"):
+        measure.dac_timing(table)
+
+
+# TABLES AND STOP TIMES
 
 def test_table_round_trip(tmp_path):
     table = conversion_table()
     write_table(tmp_path / "conversion.dat", table)
+    (tmp_path / "conversion.stop").write_text(f"tstop = {table['time'][-1]:.12e}\n")
     result = measure.figures("conversion", tmp_path)
     assert result["err_pct"] < 0.5
 
 
+def test_wakeup_round_trip(tmp_path):
+    write_table(tmp_path / "wakeup.dat", wakeup_table(stop=34e-6))
+    (tmp_path / "wakeup.stop").write_text("tstop = 3.399900000000e-05\n")
+    assert measure.figures("wakeup", tmp_path)["time_us"] == pytest.approx(13.3, abs=0.01)
+
+
 def test_missing_table_fails(tmp_path):
+    (tmp_path / "conversion.stop").write_text("tstop = 1e-6\n")
     with pytest.raises(measure.MeasureError, match="no such table"):
         measure.figures("conversion", tmp_path)
+
+
+def test_missing_stop_time_fails(tmp_path):
+    write_table(tmp_path / "conversion.dat", conversion_table())
+    with pytest.raises(measure.MeasureError, match="no stop time"):
+        measure.figures("conversion", tmp_path)
+
+
+def test_conversion_short_of_stop_fails(tmp_path):
+    # 256 bits are there, but the run stopped before the end that the deck asked for.
+    table = conversion_table()
+    write_table(tmp_path / "conversion.dat", table)
+    (tmp_path / "conversion.stop").write_text(f"tstop = {table['time'][-1] + 2e-9:.12e}\n")
+    with pytest.raises(measure.MeasureError, match="before the stop time"):
+        measure.figures("conversion", tmp_path)
+
+
+def test_truncated_case_fails():
+    table = measure.load(CASES / "truncated.dat", ["time", "v(pd)", "v(dvalid)"])
+    stop = measure.stop_time(CASES / "truncated.stop")
+    with pytest.raises(measure.MeasureError, match="table ends at 1.5e-05 s, before the stop time 2.15313e-05 s"):
+        measure.require_end(table, stop, "truncated.dat")
+
+
+def test_table_at_stop_passes():
+    table = measure.load(CASES / "truncated.dat", ["time", "v(pd)", "v(dvalid)"])
+    assert measure.require_end(table, 1.5e-5 + 1e-13, "truncated.dat") is table
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stop_two_lines.stop", "one line"),
+    ("stop_garbled.stop", "not a number"),
+    ("stop_unnamed.stop", "one line"),
+    ("stop_negative.stop", "not a positive time"),
+])
+def test_bad_stop_files_fail(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.stop_time(CASES / case)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -196,9 +387,9 @@ def test_missing_table_fails(tmp_path):
 ])
 def test_garbled_tables_fail(case, message):
     with pytest.raises(measure.MeasureError, match=message):
-        measure.load(CASES / case, measure.COLUMNS["wakeup"])
+        measure.load(CASES / case, ["time", "v(pd)", "v(dvalid)"])
 
 
 def test_command_line_fails_on_missing_folder(tmp_path, capsys):
     assert measure.main(["wakeup", str(tmp_path)]) == 1
-    assert "no such table" in capsys.readouterr().err
+    assert "no stop time" in capsys.readouterr().err

@@ -1,7 +1,17 @@
+* MACRO, SEQUENCER AS KIT TRANSISTORS
 .subckt nelka_sigma VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID
-
-* SEQUENCER
 xseq CLK PD DL BIAS_EN_L RST_L ACLK DOUT DVALID VDDL VSS nelka_seq
+xana VDDA VDDL VSS INP INN VREF DL BIAS_EN_L RST_L ACLK nelka_analog
+.ends nelka_sigma
+
+* MACRO, SEQUENCER CO-SIMULATED
+.subckt nelka_sigma_cosim VDDA VDDL VSS INP INN VREF CLK PD DOUT DVALID
+xseq CLK PD DL BIAS_EN_L RST_L ACLK DOUT DVALID VDDL VSS nelka_seq_cosim
+xana VDDA VDDL VSS INP INN VREF DL BIAS_EN_L RST_L ACLK nelka_analog
+.ends nelka_sigma_cosim
+
+* ANALOG PART
+.subckt nelka_analog VDDA VDDL VSS INP INN VREF DL BIAS_EN_L RST_L ACLK
 
 * CLOCKS AND BIAS
 xclk ACLK BIAS_EN_L RST_L P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RST BIAS_EN VDDA VDDL VSS clkgen
@@ -43,4 +53,6 @@ cwdl DL VSS 10f
 cwaclk ACLK VSS 10f
 cwenl BIAS_EN_L VSS 10f
 cwrstl RST_L VSS 10f
-.ends nelka_sigma
+.ends nelka_analog
+
+.include $ROOT/top/nelka_seq_cosim.sp

@@ -1,0 +1,44 @@
+nelka-sigma whole macro converting a DC input, sequencer as kit transistors
+
+.include $ROOT/top/nelka_sigma.sp
+.include $ROOT/benches/fixture.inc
+
+* The conversion deck with the transistor-level sequencer in place of the co-simulated one, for
+* make seq-compare. Keep the two decks in step.
+
+* The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
+* no operating point. In power-down many nodes are held only by open switches, and the solver does
+* not find one reliably.
+
+.param tper=195.3125n
+.param tramp=1u
+.param trel=2u
+.param tstop={trel+330*tper}
+.csparam tstop={tstop}
+
+* SUPPLIES
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddl vddl 0 pwl(0 0 {tramp} {vddl})
+
+* STIMULUS
+vclk clkin 0 pulse(0 {vddl} {tper/2} 0.3n 0.3n {tper/2-0.3n} {tper})
+vpd pdin 0 pwl(0 {vddl} {trel} {vddl} {trel+0.3n} 0)
+vsrcp srcp 0 {0.6+dcin/2}
+vsrcn srcn 0 {0.6-dcin/2}
+
+xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
+
+* PD release, synchroniser, 64 reset clocks, then 256 bits with a few periods to spare
+.tran 2n {tstop} uic
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
+print tstop > conversion.stop
+run
+wrdata conversion.dat v(clk) v(dout) v(dvalid) v(srcp) v(srcn) i(vdda) i(vddl)
+.endc
+.end

@@ -1,0 +1,102 @@
+dac_timing: comparator decision against the DAC gating edge, for a sub-millivolt input of either sign
+.include ../cells/clkgen.sp
+.include ../cells/comp.sp
+.include ../cells/bias.sp
+.include ../cells/qsum.sp
+.include ../cells/int1.sp
+.include ../cells/int2.sp
+
+.param tper=195.3125n
+.param tstop={10n+10*tper}
+.csparam tstop={tstop}
+
+* SUPPLIES AND REFERENCE
+vdda VDDA 0 {vdd}
+vddl VDDL 0 {vddl}
+vrefsrc REFSRC 0 1.2
+rref REFSRC VREF 20
+cref VREF 0 100p
+
+* CLOCK AND BIAS
+* ACLK reaches clkgen from a kit buffer on VDDL, as it leaves the sequencer. RST is released at the
+* rising edge that starts clock 2.
+vaclk ACLKIN 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+xbaclk ACLK ACLKIN VDDL 0 sg13g2_buf_4
+venl BIAS_EN_L 0 {vddl}
+vrstl RST_L 0 pwl(0 {vddl} {10n+2*tper-1n} {vddl} {10n+2*tper} 0)
+xclk ACLK BIAS_EN_L RST_L P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RST BIAS_EN VDDA VDDL 0 clkgen
+xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA 0 bias
+.nodeset v(P1)=0 v(P1D)=0 v(P1B)={vdd} v(P1DB)={vdd} v(P2)={vdd} v(P2D)={vdd} v(P2B)=0 v(P2DB)=0 v(RST)={vdd}
+.nodeset v(D)={vdd} v(DB)=0
+
+* REFERENCE HOLD
+* In reset the OTA outputs are tied to VCMO with their common-mode loop open, and the operating point
+* leaves VCMO some 0.4 V high, which the divider takes several microseconds to recover. These clamps
+* hold the three levels at the divider's own ratio until just after RST falls, and carry no current after.
+vhold HOLD 0 pwl(0 1 {10n+2*tper+10n} 1 {10n+2*tper+20n} 0)
+bhcmi VCMI 0 i=1m*v(HOLD)*(v(VCMI) - 2/11*v(xbias.top))
+bhcmo VCMO 0 i=1m*v(HOLD)*(v(VCMO) - 5/11*v(xbias.top))
+bhcmc VCMC 0 i=1m*v(HOLD)*(v(VCMC) - 5/11*v(xbias.top))
+
+* SUM INPUT
+* The w2 inputs step by 2 mV differential around VCMO in P2, with the sign alternating every clock, so
+* about 1 mV reaches SP and SN and every decision moves D and DB. u and w1 sit at their common modes.
+vsrcp SRCP 0 0.6
+vsrcn SRCN 0 0.6
+rinp SRCP INP 1k
+rinn SRCN INN 1k
+vw1p W1P VCMO 0
+vw1n W1N VCMO 0
+vw2p W2P VCMO pulse(-1m 1m {10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
+vw2n W2N VCMO pulse(1m -1m {10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
+xsum INP INN W1P W1N W2P W2N SP SN P1 P1B P1D P1DB P2 P2B P2D P2DB VCMI VCMO VCMC VDDA 0 qsum
+
+* COMPARATOR
+xcomp SP SN LATCH BIAS_EN D DB DL VDDA VDDL 0 comp
+xldl DLB DL VDDL 0 sg13g2_inv_1
+
+* INTEGRATORS AS LOADS
+* They carry the DAC gating on D and DB and the switch gates on every phase line. Their outputs do
+* not reach the sum, so the comparator input stays the one set above.
+xint1 INP INN VREF O1N O1P VG1P VG1N VG1P VG1N CM1 CM1 D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB1 VCMI VCMO VDDA 0 int1
+xint2 O1P O1N O2N O2P VG2P VG2N VG2P VG2N CM2 CM2 P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB2 VCMI VCMO VDDA 0 int2
+
+* WIRE LOADS
+cwp1 P1 0 60f
+cwp1b P1B 0 60f
+cwp1d P1D 0 60f
+cwp1db P1DB 0 60f
+cwp2 P2 0 60f
+cwp2b P2B 0 60f
+cwp2d P2D 0 60f
+cwp2db P2DB 0 60f
+cwlat LATCH 0 15f
+cwrst RST 0 40f
+cwen BIAS_EN 0 10f
+cwib1 IB1 0 20f
+cwib2 IB2 0 20f
+cwcmi VCMI 0 40f
+cwcmo VCMO 0 40f
+cwcmc VCMC 0 10f
+cwo1p O1P 0 20f
+cwo1n O1N 0 20f
+cwo2p O2P 0 20f
+cwo2n O2N 0 20f
+cwd D 0 20f
+cwdb DB 0 20f
+cwdl DL 0 10f
+cwaclk ACLK 0 10f
+
+.tran 0.1n {tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(aclkin) v(aclk) v(latch) v(d) v(db) v(p2d) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
+print tstop > dac_timing.stop
+run
+wrdata dac_timing.dat v(aclkin) v(aclk) v(latch) v(d) v(db) v(p2d) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
+.endc
+.end
