@@ -3,9 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DCIN ?= 0.6
 STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all setup seq unit signoff test main clean
+.PHONY: all setup seq unit signoff test main clean crossings
 
-all: seq
+all: seq layout
 
 # SET-UP
 setup:
@@ -31,10 +31,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: seq
+signoff: seq layout
 	bash scripts/signoff_all.sh $(CONFIGS)
 
-test: setup seq unit signoff
+test: setup seq layout unit signoff
 
 # MAIN JOB
 main: setup seq
@@ -42,6 +42,12 @@ main: setup seq
 
 clean:
 	rm -rf build spec
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the specification's ranges, outside CI.
+crossings: seq
+	signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop vg_step dac_timing --out build/crossings
+	$(PYTHON) scripts/crossings_report.py build/crossings -o doc/crossings.rst
 
 # INT1 LAYOUT
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

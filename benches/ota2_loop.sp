@@ -46,14 +46,18 @@ vinjc CMFB CMS dc 0 ac 0
 iinjc 0 CMFB dc 0 ac 0
 
 * DC SERVOS
-* The summing and sense nodes have no DC path in P2. These set the operating point. The 1 TOhm
-* feed keeps them below 1 Hz, because 1 GOhm would still compete with the 0.3 pF on CMS at 10 Hz.
+* The summing and sense nodes have no DC path in P2. The servos set the operating point through
+* 1 TOhm, which puts them below 1 Hz, far under the band of interest.
 eservp SVP 0 value={v(VCMI) + v(OUTN) - v(VCMO)}
 eservn SVN 0 value={v(VCMI) + v(OUTP) - v(VCMO)}
-eservc SVC 0 value={0.7 + 100*((v(OUTP) + v(OUTN))/2 - v(VCMO))}
+eservc SVC 0 value={0.9 + 20*((v(OUTP) + v(OUTN))/2 - v(VCMO))}
 rservp SVP VGP 1T
 rservn SVN VGN 1T
 rservc SVC CMS 1T
+
+* Starting guesses at the divider's levels. Without them the outputs settle at a rail at ss_cold or
+* ff_hot, held there by node leakage against the weak servos.
+.nodeset v(OUTP)={vdd*5/11} v(OUTN)={vdd*5/11} v(VGP)={vdd*2/11} v(VGN)={vdd*2/11} v(VCMO)={vdd*5/11} v(VCMI)={vdd*2/11}
 
 * DEVICE UNDER TEST
 vdd2 VDDA VDD2 0

@@ -1,6 +1,7 @@
 nelka-sigma power-down current with the clock running, with and without VDDL
 
 .include $ROOT/top/nelka_sigma.sp
+.include $ROOT/benches/fixture.inc
 
 * The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
 * no operating point. In power-down many nodes are held only by open switches, and the solver does
@@ -26,17 +27,10 @@ vsrcp srcp 0 0.6
 vsrcn srcn 0 0.6
 
 * FIXTURE
-* The pins are driven and loaded as in benches/fixture.inc, but the CLK and PD buffers hang from vdrv.
-xbclk clk clkin vdrv 0 sg13g2_buf_1
-xbpd pd pdin vdrv 0 sg13g2_buf_1
-rinp srcp inp 1k
-rinn srcn inn 1k
-vref refsrc 0 1.2
-rref refsrc vref 20
-cref vref 0 100p
+* The fixture's own drive and load network, on vdrv instead of VDDL. It carries the CLK and PD buffers
+* and the output loads, so the loads move to vdrv too.
+xdrive vdrv 0 clkin pdin srcp srcn clk pd inp inn vref dout dvalid nelka_drive
 xdut vdda vddl 0 inp inn vref clk pd dout dvalid nelka_sigma
-xldout qdout qndout 0 dout 0 vddl 0 sg13g2_dfrbp_1
-xldvalid qdvalid qndvalid 0 dvalid 0 vddl 0 sg13g2_dfrbp_1
 
 * The currents are averaged over the last 10 whole periods of 24
 .tran 1n {tstop} uic

@@ -132,6 +132,11 @@ xc4vn  C4TN P2 VCMI 0 sg13_hv_nmos w=1u l=0.45u
 xc4n1  C4TN C4N cap_cmim w=11.5u l=11.5u
 xc4n2  C4TN C4N cap_cmim w=11.5u l=11.5u
 
+* CAPACITOR REFERENCE
+* The charge figures take the unit and sense capacitance at the corner from these bench devices,
+* because the extracted int1 renames its own.
+xcsense 0 0 cap_cmim w=8.1u l=8.1u
+
 .control
 set num_threads=1
 save i(vib1) v(VCMI) v(VCMO) v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
@@ -139,9 +144,9 @@ save i(vib1) v(VCMI) v(VCMO) v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) 
 tran 0.1n 3560n
 
 * CAPACITORS AT THIS CORNER
-* Read from the drawn units, so that the charge figures follow the capacitor corner.
-let cunit = @c.xdut.xc2p1.c1[capacitance]
-let csense = @c.xdut.xccp.c1[capacitance]
+* Read from unit devices of the bench, so that the charge figures follow the capacitor corner.
+let cunit = @c.xc4p1.c1[capacitance]
+let csense = @c.xcsense.c1[capacitance]
 if cunit < 1e-13
   echo "unit capacitor not found"
   quit 1
@@ -161,8 +166,8 @@ let cthree = 6*cunit
 * OUTPUT CHARGE
 * Charge on each output net and the C3 top plate that joins it in P2.
 * Only the differential part is counted, the common-mode part is the CMFB at work.
-let qn = ctwo*(v(OUTN) - v(VGP)) + csense*(v(OUTN) - v(CMS)) + 30e-15*v(OUTN) + cthree*(v(xdut.c3tn) - v(xdut.botn)) + 15e-15*v(xdut.c3tn)
-let qp = ctwo*(v(OUTP) - v(VGN)) + csense*(v(OUTP) - v(CMS)) + 30e-15*v(OUTP) + cthree*(v(xdut.c3tp) - v(xdut.botp)) + 15e-15*v(xdut.c3tp)
+let qn = ctwo*(v(OUTN) - v(VGP)) + csense*(v(OUTN) - v(CMS)) + 20e-15*v(OUTN) + cthree*(v(xdut.c3tn) - v(xdut.botn))
+let qp = ctwo*(v(OUTP) - v(VGN)) + csense*(v(OUTP) - v(CMS)) + 20e-15*v(OUTP) + cthree*(v(xdut.c3tp) - v(xdut.botp))
 let qdm = (qn - qp)/2
 * Charge on C2 is held in P1, so OUT1 still has to move by the summing-node error times (C2 + Cp)/C2.
 let vgdm = v(VGP) - v(VGN)

@@ -171,30 +171,30 @@ bottom_n = [
     ("n", 4, 4, 1, "VBN", "VBN", "VSS"),            # xbn
     ("n", 0.5, 3, 1, "VBNC", "VBNC", "VSS"),        # xbnc
     ("n", 4, 4, 1, "VBPC", "VBN", "VSS"),           # xbnp
+    ("n", 12.5, 1, 2, "OUTP", "VBNC", "FOLDP"),     # xncp
     ("n", 25, 4, 5, "FOLDP", "VBN", "VSS"),         # xsnp
     ("n", 25, 4, 5, "FOLDP", "CMFB", "VSS"),        # xcmp
     ("n", 25, 4, 5, "FOLDN", "CMFB", "VSS"),        # xcmn
     ("n", 25, 4, 5, "FOLDN", "VBN", "VSS"),         # xsnn
-    ("n", 12.5, 1, 2, "OUTP", "VBNC", "FOLDP"),     # xncp
     ("n", 12.5, 1, 2, "OUTN", "VBNC", "FOLDN"),     # xncn
     ("n", 1, 0.45, 1, "CSOP", "P1D", "OUTP"),       # xsop1
-    ("n", 1, 0.45, 1, "CSON", "P1D", "OUTN"),       # xson1
     ("n", 1, 0.45, 1, "CSOP", "P2D", "VCMO"),       # xsop2
     ("n", 1, 0.45, 1, "CSON", "P2D", "VCMO"),       # xson2
+    ("n", 1, 0.45, 1, "CSON", "P1D", "OUTN"),       # xson1
     ("n", 0.5, 0.45, 1, "CSGP", "P1", "CMS"),       # xsgp1
-    ("n", 0.5, 0.45, 1, "CSGN", "P1", "CMS"),       # xsgn1
     ("n", 0.5, 0.45, 1, "CSGP", "P2", "VBN"),       # xsgp2
     ("n", 0.5, 0.45, 1, "CSGN", "P2", "VBN"),       # xsgn2
+    ("n", 0.5, 0.45, 1, "CSGN", "P1", "CMS"),       # xsgn1
     ("n", 4, 0.45, 1, "BOTP", "P1D", "INP"),        # xsip
     ("n", 4, 0.45, 1, "BOTN", "P1D", "INN"),        # xsin
     ("n", 1, 0.45, 1, "DREF", "P2DB", "VSS"),       # xgrn1
     ("n", 1, 0.45, 1, "DREF", "DB", "VSS"),         # xgrn2
-    ("n", 1, 0.45, 1, "DGND", "P2DB", "VSS"),       # xggn1
     ("n", 1, 0.45, 1, "DGND", "D", "VSS"),          # xggn2
+    ("n", 1, 0.45, 1, "DGND", "P2DB", "VSS"),       # xggn1
     ("n", 10, 0.45, 2, "BOTP", "DREF", "VREF"),     # xdrp
-    ("n", 10, 0.45, 2, "BOTN", "DGND", "VREF"),     # xdgn
     ("n", 5, 0.45, 1, "BOTP", "DGND", "VSS"),       # xdzp
     ("n", 5, 0.45, 1, "BOTN", "DREF", "VSS"),       # xdzn
+    ("n", 10, 0.45, 2, "BOTN", "DGND", "VREF"),     # xdgn
     ("n", 2, 0.45, 1, "C1TP", "P1", "VCMI"),        # xtip
     ("n", 2, 0.45, 1, "C1TN", "P1", "VCMI"),        # xtin
     ("n", 4, 0.45, 1, "C1SP", "P2", "VGP"),         # xtvp
@@ -237,13 +237,13 @@ x += 4.0
 island_start = x
 bottom_p = [
     ("p", 2, 0.4, 1, "CSOP", "P1DB", "OUTP"),       # xsop1b
-    ("p", 2, 0.4, 1, "CSON", "P1DB", "OUTN"),       # xson1b
     ("p", 2, 0.4, 1, "CSOP", "P2DB", "VCMO"),       # xsop2b
     ("p", 2, 0.4, 1, "CSON", "P2DB", "VCMO"),       # xson2b
+    ("p", 2, 0.4, 1, "CSON", "P1DB", "OUTN"),       # xson1b
     ("p", 4, 0.4, 1, "GRX", "P2DB", "VDDA"),        # xgrp1
     ("p", 4, 0.4, 1, "DREF", "DB", "GRX"),          # xgrp2
-    ("p", 4, 0.4, 1, "GGX", "P2DB", "VDDA"),        # xggp1
     ("p", 4, 0.4, 1, "DGND", "D", "GGX"),           # xggp2
+    ("p", 4, 0.4, 1, "GGX", "P2DB", "VDDA"),        # xggp1
     ("p", 4, 0.4, 1, "C3TP", "P1B", "VCMO"),        # xtcpb
     ("p", 4, 0.4, 1, "C3TN", "P1B", "VCMO"),        # xtcnb
     ("p", 8, 0.4, 2, "C3SP", "P2B", "OUTP"),        # xtopb
@@ -263,7 +263,6 @@ tap("ntap1", round(island_end - island_start, 2), island_start, island_tie, "VDD
 rect(NWELL, island_start - 1.5, island_tie - 1.0, island_end + 1.0, BOTTOM_TOP + 0.6)
 rect(TGO, n_start - 0.5, min(lows) - 0.8, r_start - 1.0, BOTTOM_TOP + 0.6)
 rect(TGO, island_start - 1.5, min(plows) - 0.8, island_end + 1.0, BOTTOM_TOP + 0.6)
-row_end = x
 
 # CHANNEL
 CHANNEL_TRACKS = 60
@@ -329,7 +328,6 @@ x += 1.6
 x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDP", "GN", "TAIL", TOP_BOTTOM)
 x += 1.6
 x = dummy(x + 0.8, TOP_BOTTOM)
-lower_end = x
 x = quad_start + QUAD_SHIFT
 x = dummy(x + 0.8, UPPER) + 1.6
 x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDP", "GN", "TAIL", UPPER)
@@ -363,13 +361,22 @@ top_row_top = quad_tie + 2.0
 # through TopVia2. Every ring dummy joins its top plate to its own bottom plate with a TopMetal1 tab.
 AX = LEFT + 1.0
 AY = top_row_top + 20.0
-COLUMNS, ROWS = 2 * CORE_X + 3, 2 * CORE_Y + 3
+COLUMNS = 2 * CORE_X + 3
 cap_cell = ly.create_cell("cmim", "SG13_dev", {"w": UNIT, "l": UNIT})
-BOTTOM_SLOTS = {"BOTP": 1.0, "BOTN": 3.4, "OUTP": 5.8, "OUTN": 8.2, "VSS": 10.6}
+BOTTOM_SLOTS = {"BOTP": 1.0, "OUTN": 3.4, "VSS": 5.8, "OUTP": 8.2, "BOTN": 10.6}
 TOP_SLOTS = (1.75, 5.75, 9.75)
-TOP_NETS = ("C1TP", "C1TN", "C3TP", "C3TN", "VGP", "VGN", "VSS")
-COLLECT = {net: 2.0 + k * 1.5 for k, net in enumerate(("BOTP", "BOTN", "OUTP", "OUTN", "VSS") + TOP_NETS[:-1])}
-TOP_COLLECT = {net: AY - 6.5 - k * 1.8 for k, net in enumerate(TOP_NETS)}
+# Left-zone verticals and top-plate collectors are mirror-symmetric about VSS, so that VGP and VGN have
+# partner nets as neighbours. The C3 collectors are spaced wider to keep them off the C1 plates.
+LEFT_ORDER = ("BOTP", "OUTN", "C3TP", "C1TP", "VGP", "VSS", "VGN", "C1TN", "C3TN", "OUTP", "BOTN")
+COLLECT = {net: 2.0 + k * 1.5 for k, net in enumerate(LEFT_ORDER)}
+TOP_COLLECT = {"C3TP": AY - 6.5, "C1TP": AY - 9.2, "VGP": AY - 11.0, "VSS": AY - 12.8, "VGN": AY - 14.6,
+               "C1TN": AY - 16.4, "C3TN": AY - 19.1}
+PARTNER = {}
+for p_net, n_net in (("VGP", "VGN"), ("GP", "GN"), ("OUTP", "OUTN"), ("C1TP", "C1TN"), ("C3TP", "C3TN"),
+                     ("BOTP", "BOTN"), ("C1SP", "C1SN"), ("C3SP", "C3SN"), ("CSOP", "CSON"), ("CSGP", "CSGN"),
+                     ("FOLDP", "FOLDN"), ("TOPP", "TOPN"), ("INP", "INN"), ("DREF", "DGND"), ("GRX", "GGX"),
+                     ("DB", "D")):
+    PARTNER[p_net], PARTNER[n_net] = n_net, p_net
 
 
 def origin(cx, cy):
@@ -420,14 +427,24 @@ for (cx, cy), unit in sorted(plan.items()):
 for (cy, net), right in row_lines.items():
     _, y0 = origin(0, cy)
     yc = y0 + BOTTOM_SLOTS[net]
-    rect(METAL[4], COLLECT[net] - 0.3, yc - 0.5, right, yc + 0.5)
+    left = min(COLLECT[net], COLLECT[PARTNER.get(net, net)]) - 0.3
+    rect(METAL[4], left, yc - 0.5, right, yc + 0.5)
     rect(VIA[3], COLLECT[net] - 0.095, yc - 0.095, COLLECT[net] + 0.095, yc + 0.095)
     rect(METAL[3], COLLECT[net] - 0.3, yc - 0.3, COLLECT[net] + 0.3, yc + 0.3)
 
 # TOP-PLATE COLUMN LINES
+# VGP and VGN take the outer slots of every column, which leaves the C3 or dummy line equally far from
+# both. Neighbouring columns then face each other with opposite summing nodes.
+SIDE = {"VGP": 0, "C1TP": 0, "VGN": 2, "C1TN": 2}
+
+
+def column_order(nets):
+    assert len(nets) <= 3, nets
+    return sorted(nets, key=lambda net: (SIDE.get(net, 1), net))
+
+
 for cx in range(-CORE_X, CORE_X + 1):
-    nets = sorted({net for (c, net) in column_lines if c == cx}, key=TOP_NETS.index)
-    assert len(nets) <= 3, (cx, nets)
+    nets = column_order({net for (c, net) in column_lines if c == cx})
     x0, _ = origin(cx, 0)
     for slot, net in zip(TOP_SLOTS, nets):
         xc = x0 + slot
@@ -442,16 +459,16 @@ for cx in range(-CORE_X, CORE_X + 1):
 
 # TOP-PLATE COLLECTORS
 for net, yc in TOP_COLLECT.items():
-    xs = [origin(cx, 0)[0] for (cx, n) in column_lines if n == net]
+    pair = {net, PARTNER.get(net, net)}
+    xs = [origin(cx, 0)[0] for (cx, n) in column_lines if n in pair]
     right = max(xs) + 12.0
-    left = COLLECT[net] - 0.3 if net != "VSS" else COLLECT["VSS"] - 0.3
+    left = min(COLLECT[n] for n in pair) - 0.3
     rect(METAL[4], left, yc - 0.5, right, yc + 0.5)
     xv = COLLECT[net]
     rect(VIA[3], xv - 0.095, yc - 0.095, xv + 0.095, yc + 0.095)
     rect(METAL[3], xv - 0.3, yc - 0.3, xv + 0.3, yc + 0.3)
 
 # LEFT-ZONE VERTICALS
-array_top = AY + ROWS * PITCH
 for net, xv in COLLECT.items():
     ys = [origin(0, cy)[1] + BOTTOM_SLOTS[net] for (cy, n) in row_lines if n == net] if net in BOTTOM_SLOTS else []
     high = max(ys + [TOP_COLLECT.get(net, -1e9)])
@@ -491,16 +508,31 @@ for top_net, bottom_net, size in (("CMS", "OUTP", 8.1), ("CMS", "OUTN", 8.1), ("
     x += size + 5.0
 
 # TRACKS
+# The order is mirror-symmetric about a VSS track, with every P net below it and its N partner at the
+# same distance above, and a pair's two tracks share one span. Bias and clock nets sit at the outer
+# edges. VCMI and VCMO are kept off the pairs because they come from a divider with little decoupling.
+# VSS and VDDA take more tracks, as shields at the outer edge, between the C3 and C1 groups and beside
+# GP and GN.
+P_SIDE = ["VSS", "DB", "GRX", "DREF", "BOTP", "INP", "CSGP", "CSOP", "C3SP", "C3TP", "VSS", "C1SP", "C1TP",
+          "TOPP", "FOLDP", "OUTP", "VDDA", "GP", "VGP"]
+BELOW = ["P1", "P1B", "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB", "RST", "RSTB", "VREF", "CMS", "CMFB", "VBN",
+         "VBNC", "VCMI", "VCMO"]
+ABOVE = ["VBPC", "IB", "TAIL"]
+order = BELOW + P_SIDE + ["VSS"] + [PARTNER.get(net, net) for net in reversed(P_SIDE)] + ABOVE
 nets = sorted({d[0] for d in drops} | {a[0] for a in above})
-assert len(nets) <= CHANNEL_TRACKS, len(nets)
-track_y = {net: channel_bottom + 0.35 + k * TRACK for k, net in enumerate(nets)}
+assert sorted(set(order)) == nets, set(order) ^ set(nets)
+assert len(order) <= CHANNEL_TRACKS, len(order)
+tracks = {}
+for k, net in enumerate(order):
+    tracks.setdefault(net, []).append(channel_bottom + 0.35 + k * TRACK)
 span = {}
 for net, x, *_ in drops + above:
-    low, high = span.get(net, (x, x))
-    span[net] = (min(low, x), max(high, x))
+    for name in {net, PARTNER.get(net, net)}:
+        low, high = span.get(name, (x, x))
+        span[name] = (min(low, x), max(high, x))
 for net, (low, high) in span.items():
-    ty = track_y[net]
-    rect(METAL[3], low - 0.4, ty - 0.15, high + 0.4, ty + 0.15)
+    for ty in tracks[net]:
+        rect(METAL[3], low - 0.4, ty - 0.15, high + 0.4, ty + 0.15)
 
 
 def land(level, x, ty):
@@ -510,32 +542,34 @@ def land(level, x, ty):
     rect(METAL[level], x - 0.15, ty - 0.2, x + 0.15, ty + 0.2)
 
 
+# A drop runs to the farthest of its net's tracks and lands on each one it passes.
 for net, x, y, row in drops:
-    ty = track_y[net]
     if row == "top":
         via(1, x, y)
-        rect(METAL[2], x - 0.15, ty - 0.2, x + 0.15, y)
-        land(2, x, ty)
+        rect(METAL[2], x - 0.15, min(tracks[net]) - 0.2, x + 0.15, y)
+        for ty in tracks[net]:
+            land(2, x, ty)
     else:
         stack(x, y, 1, 4)
-        rect(METAL[4], x - 0.15, y, x + 0.15, ty + 0.2)
-        land(4, x, ty)
+        rect(METAL[4], x - 0.15, y, x + 0.15, max(tracks[net]) + 0.2)
+        for ty in tracks[net]:
+            land(4, x, ty)
 for net, x, y in above:
-    ty = track_y[net]
-    rect(METAL[4], x - 0.15, ty - 0.2, x + 0.15, y)
-    land(4, x, ty)
+    rect(METAL[4], x - 0.15, min(tracks[net]) - 0.2, x + 0.15, y)
+    for ty in tracks[net]:
+        land(4, x, ty)
 
 # PORT LABELS
 PORTS = ("INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P2D P2DB "
          "RST IB VCMI VCMO VDDA VSS").split()
 for net in PORTS:
-    if net not in track_y:
+    if net not in tracks:
         raise RuntimeError(f"port {net} has no track")
     low, _ = span[net]
-    ty = track_y[net]
+    ty = tracks[net][0]
     rect(PIN[3], low - 0.4, ty - 0.15, low + 0.4, ty + 0.15)
     top.shapes(TEXT[3]).insert(pya.DText(net, low + 0.1, ty))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
-print(f"int1: {len(nets)} tracks, {len(drops)} drops, bbox {top.dbbox()}")
+print(f"int1: {len(order)} tracks, {len(drops)} drops, bbox {top.dbbox()}")

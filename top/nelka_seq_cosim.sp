@@ -8,8 +8,8 @@ alogic [clk_d pd_d dl_d aclk_d] [bias_en_d rst_d dout_d dvalid_d clock_d] seq_lo
 aout [bias_en_d ~rst_d dout_d dvalid_d clock_d] [bias_en_a released_a dout_a dvalid_a clock_a] seq_out
 
 .model seq_in adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p)
-* The kit's Verilog cells have no delay, so the lgcp and gate delay ahead of the clock buffer is lumped
-* into the co-simulation's output delay (kit Liberty, typical).
+* The kit's Verilog cells have no delay, so the delay of the clock gate ahead of the clock buffer is
+* lumped into the co-simulation's output delay (kit Liberty, typical).
 .model seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/seq/nelka_seq_gl.vvp"] delay=100p)
 .model seq_out dac_bridge(out_low=0 out_high={vddl} out_undef=0 t_rise=50p t_fall=50p)
 
