@@ -20,7 +20,9 @@ cref VREF 0 100p
 * CLOCK AND BIAS
 * ACLK reaches clkgen from a kit buffer on VDDL, as it leaves the sequencer. RST is released at the
 * rising edge that starts clock 2.
-vaclk ACLKIN 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+* Through 1 kOhm, as in the whole-macro fixture, so no kit gate sees the corner of an ideal ramp.
+vaclk ACLKSRC 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+raclk ACLKSRC ACLKIN 1k
 xbaclk ACLK ACLKIN VDDL 0 sg13g2_buf_4
 venl BIAS_EN_L 0 {vddl}
 vrstl RST_L 0 pwl(0 {vddl} {10n+2*tper-1n} {vddl} {10n+2*tper} 0)

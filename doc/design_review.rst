@@ -115,3 +115,95 @@ Second review
      - The port table states that PD must stay high until both VDDA and VDDL are in range, and
        must be asserted again if either supply leaves its range.
      - A usage rule, so no bench covers it. The README port table carries it.
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and CI run were read again, and stopped runs were rerun from copies
+of their run folders. Figures in the last column come from the CI run named in the README unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Conversion at ss_cold and -0.6 V stopped 3.5 ns after a CLK falling edge on trapezoidal
+       ringing. With gear, one run (tt, -0.6 V, mismatch sample 2) still stopped at the exact
+       start of a CLK source edge, where Newton found no solution at any step.
+     - serious
+     - The decks use the configuration's gear. The second stop was a NaN in a kit gate driven
+       straight by the corner of the ideal clock ramp, and the fixture now drives its kit buffers
+       through 1 kOhm (doc/failures.rst). The stopped case converts to the end at 0.00 %FS.
+     - Every whole-macro run of CI, at every corner and mismatch sample.
+   * - L2
+     - A conversion run cost 40 to 44 CPU minutes, and the runs of CI about 540, past the
+       120-minute limit on a 2-core machine.
+     - serious
+     - The conversion runs co-simulate the sequencer's gate-level netlist in Icarus through
+       d_cosim, with kit cells at transistor level where the logic drives an analog block, and
+       the fixture loads DOUT and DVALID with kit inverter inputs. One run at tt now takes
+       16.9 CPU minutes, still over the 10-minute budget (signoff/pending).
+     - The README's CPU figures and `make seq-compare`, which compares the two views bit for bit.
+   * - L3
+     - vg_step, ota1_loop and ota2_loop ran on an ideal 10 uA and fixed VCMI and VCMO at every
+       corner, 32 % more OTA current at ss_cold than the macro gives.
+     - serious
+     - The three benches instantiate the bias cell with BIAS_EN high and take IB, VCMI, VCMO and
+       VCMC from it.
+     - vg_step, ota1_loop and ota2_loop at every corner.
+   * - L4
+     - bias_start loaded IB1 with 4 um2 of PMOS gate against about 928 um2 in the macro, and did
+       not look at VCMI, VCMO and VCMC, which took 12.5 to 17.2 us to reach 1 mV.
+     - minor
+     - The bench loads IB1 and IB2 with the integrators' own mirror devices and holds the three
+       levels to 1 mV. The divider units went from 100 to about 28 kOhm.
+     - bias_start at every corner (row bias_startup).
+   * - L5
+     - PD was released only once, after the supply ramps.
+     - minor
+     - wakeup converts after DVALID, asserts PD in mid-conversion, checks that DVALID falls within
+       a clock, releases PD again and takes the worse of the two wake-ups.
+     - wakeup at every corner (row wakeup), with dvalid_fall_ns and idd_logic_ua printed.
+   * - L6
+     - Power-down read 1.96 uA at ff_hot against 2 uA.
+     - minor
+     - PD stops the clock ahead of the synchroniser and clock gate, and the fixture's drivers
+       and loads are no longer counted with the macro (doc/failures.rst).
+     - powerdown at every corner at 125 C, with idd_vdda_ua and idd_vddl_ua printed.
+   * - L7
+     - vg_step repeats the same measurement lines for each of its windows.
+     - minor
+     - Not changed in this landing. The bench still computes its figures in the control
+       language.
+     - None beyond vg_step itself.
+   * - L8
+     - The VDDL-absent case no longer drove CLK and PD, while the row's description said it did.
+     - minor
+     - powerdown runs the VDDL-absent case with the drivers unpowered and with them on a supply
+       that stays up, and holds the worse to the row. The row's description says so.
+     - powerdown at every corner (row powerdown_novddl).
+   * - L9
+     - No bench held the comparator-to-DAC budget, which by hand was close at ss_cold.
+     - minor
+     - dac_timing times D and DB against the start of the P2D rise with 0.85 mV at the
+       comparator, of both signs, with the macro's loads.
+     - dac_timing at every corner (project row dac_timing).
+   * - L10
+     - vg_step's C4 stand-in was 0.7 pF a side against int2's 0.4 pF, and its bit moved 2.5 ns
+       after ACLK fell.
+     - minor
+     - vg_step loads OUT1 with two 0.2 pF units a side and int2's switches, and moves its bit
+       4.5 ns after ACLK falls, the ss_cold figure of dac_timing plus the ACLK buffer.
+     - vg_step at every corner.
+   * - L11
+     - measure.py averaged whatever the table held, whether or not the run reached its end.
+     - minor
+     - Every deck writes its stop time beside its table, and measure.py fails on a missing or
+       malformed stop file or a table that ends early.
+     - tests/test_measure.py, with truncated and garbled cases in tests/cases/.

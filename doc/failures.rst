@@ -91,6 +91,15 @@ feeds CLK and PD to its kit buffers through 1 kOhm, a real source impedance, so 
 an ideal source corner. The same case then converted to the end at 0.00 %FS (2995 CPU seconds
 with the sequencer as kit transistors, under an 8-way load).
 
+dac_timing drove its ACLK buffer straight from a PULSE source as well, and stopped at tt at
+0.696 us in the first CI run of this landing. With 1 kOhm ahead of the buffer it reads 2.23,
+2.53 and 2.09 ns of margin at tt, ss_cold and ff_hot (signoff sim, schematic).
+
+This mend does not cover every stop. In the same CI run, the co-simulated conversion at ss_cold
+and -0.6 V stopped at 39.0665 us, 200.02 clock periods into the run and so 4 ns after a CLK
+source falling edge began, with the cause unrecorded by ngspice. It is on the pending list. The
+runs are deterministic, so the case can be taken up again from a copy of its run folder.
+
 Supply current in power-down at ff_hot
 --------------------------------------
 
@@ -107,3 +116,59 @@ With VDDL at 0 V, and CLK and PD still driven, the macro drew 281 uA at ss_cold 
 against 0.02 uA at tt. BIAS_EN_L comes from logic without a supply, so it is not a defined low,
 and the ratioed BIAS_EN shifter turned the bias on. The pull-downs of the BIAS_EN and RST
 shifters are now in series with a device gated by VDDL, and the figure is 0.009 uA.
+
+Power-down margin at ff_hot
+---------------------------
+
+powerdown read 1.96 uA at ff_hot against the 2 uA limit. We split the current by block with a
+0 V source in each supply branch (a copy of the ff_hot run). VDDA drew 0.071 uA in all. VDDL drew
+1.80 uA, of which the sequencer took 1.45 uA and the fixture 0.35 uA (its CLK and PD buffers and
+the two flip-flops that loaded DOUT and DVALID). The sequencer still clocked its two synchroniser
+flops and the clock gate's latch from CLK in power-down. PD now stops the clock ahead of the
+synchroniser and the clock gate (one gate, the same cell count), which brought the sequencer to
+1.22 uA. The power-down bench now feeds the fixture's drivers and loads from a supply of their own,
+so the row holds the macro's VDDA and VDDL alone. Its figure at ff_hot is 1.43 uA (schematic,
+signoff sim at ff_hot), and leakage of the sequencer's kit cells at 125 C is what remains.
+
+Bias levels settling after the start-up time
+--------------------------------------------
+
+Once bias_start loaded IB1 and IB2 with the integrators' own mirror devices and also held VCMI,
+VCMO and VCMC to 1 mV, it read 14.8, 17.2 and 12.5 us at tt, ss_cold and ff_hot against 10 us.
+The current settled in 0.1 to 0.3 us. The levels came from a divider of eleven 100 kOhm units
+against 4 pF of decoupling on VCMI and VCMO and 2 pF on VCMC, whose slowest mode has a time
+constant of about 2 us, and 1 mV of 1.5 V takes over seven time constants. The divider units are
+now about 28 kOhm (10.7 uA at 3.3 V in place of 3 uA), and bias_start reads 4.18, 4.94 and
+3.51 us.
+
+Second-integrator loop bench without an operating point
+-------------------------------------------------------
+
+With the bias cell in place of ideal sources, ota2_loop's operating point landed the outputs at a
+rail at ss_cold or ff_hot, or did not converge at all, whichever servo feed was used (1 TOhm,
+10 GOhm with 1e12 H, 1 Ohm with 1e12 H). The common-mode servo had a gain of 100 around 0.7 V, which
+at ss_cold held the CMFB devices off during the Newton iterations. It now has the first
+integrator's gain of 20 around 0.9 V, the feeds are 1 TOhm again, and the summing nodes and outputs
+get starting guesses at the divider's levels. The loop reads 90.8, 90.7 and 91.0 degrees at tt,
+ss_cold and ff_hot.
+
+Summing-node offset in the first int1 layout
+--------------------------------------------
+
+The first extracted int1 gave vg_step a differential summing-node level of 6.9 to 7.4 mV at tt,
+which the schematic does not have, and peak_mv rose from 62 to 70 mV. The channel tracks were in
+alphabetical net order, so VDDA ran beside VGN only (35 fF against 0.5 fF on VGP), and each C3
+column line of the capacitor array ran beside the VGP line. The tracks are now in a mirrored
+order about a VSS centre track with the same neighbours for each side of a pair, and VGP and VGN
+take the outer slots of every array column. The level is now within 0.03 mV and peak_mv reads
+42 mV at tt on the extracted netlist. The bottom-plate row lines are still not mirrored (OUTN to
+BOTP is 62.6 fF against 44.9 fF for OUTP to BOTN), because the unit plan is point-symmetric.
+
+A sine clock source
+-------------------
+
+To take the corners of the stimulus away altogether, we tried a sine CLK source squared by the
+fixture's kit buffer. The co-simulated conversion at ss_cold and -0.6 V converted at 0.00 %FS with
+it, but both wake-up runs with the transistor-level sequencer stopped within 4 us, each a few ns
+before a falling crossing of the sine, while the buffer input passed slowly through its switching
+region. The decks went back to the 0.3 ns PULSE through 1 kOhm.

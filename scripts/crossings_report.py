@@ -63,6 +63,19 @@ def figures(folder):
     return values
 
 
+def last_word(folder):
+    """What a run without a figure ended on, from its log."""
+    path = folder / "run.log"
+    if not path.is_file():
+        return "no run.log"
+    text = path.read_text(errors="replace").splitlines()
+    if not any("done" in line for line in text[-3:]):
+        return "ngspice did not finish"
+    said = [line.strip() for line in text if line.strip() and not line.startswith(("OSDI", "Note", "Warning"))
+            and "done" not in line]
+    return said[-1] if said else "nothing printed"
+
+
 def verdict(value, rows):
     for row in rows:
         if "min" in row and value < row["min"]:
@@ -81,7 +94,7 @@ def collect(spec, bench, corner_name, rows):
         values = figures(folder)
         judged = [name for name in values if f"{bench}.{name}" in rows]
         if not judged:
-            lines.append((bench, folder.name, "", "", "failed, no figure (see run.log)"))
+            lines.append((bench, folder.name, "", "", "no figure: " + last_word(folder)))
             continue
         for name in judged:
             value = values[name]

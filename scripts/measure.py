@@ -126,8 +126,8 @@ def supply_ua(table, start, stop):
 
 # CONVERSION
 
-def bit_mean(table, bits=BITS):
-    """Mean of the first bits DOUT samples (as +1/-1) taken at CLK falling edges once DVALID is high."""
+def valid_bits(table, bits=BITS):
+    """The first bits DOUT samples taken at CLK falling edges once DVALID is high, with the window's ends."""
     time, clock = table["time"], table["v(clk)"]
     level = mid_level(clock)
     falling = crossings(time, clock, level, rising=False)
@@ -138,8 +138,13 @@ def bit_mean(table, bits=BITS):
     window = falling[first:first + bits + 1]
     if len(window) < bits + 1:
         raise MeasureError(f"only {len(window) - 1} clock periods after DVALID, {bits} needed")
-    samples = np.interp(window[:bits], time, table["v(dout)"]) > level
-    return float(np.mean(np.where(samples, 1.0, -1.0))), window[0], window[-1]
+    return np.interp(window[:bits], time, table["v(dout)"]) > level, window[0], window[-1]
+
+
+def bit_mean(table, bits=BITS):
+    """Mean of the valid bits as +1/-1, with the window's ends."""
+    samples, start, stop = valid_bits(table, bits)
+    return float(np.mean(np.where(samples, 1.0, -1.0))), start, stop
 
 
 def conversion(table, bits=BITS):

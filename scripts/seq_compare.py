@@ -5,81 +5,12 @@ Exits 0 when the bits agree, 1 when some differ and 2 when a table cannot be rea
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-BITS = 256
+from measure import BITS, MeasureError, load, valid_bits
+
 COLUMNS = ["time", "v(clk)", "v(dout)", "v(dvalid)"]
-
-
-class CompareError(Exception):
-    pass
-
-
-# TABLE
-
-def load(path):
-    """The needed columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CompareError(f"{path}: cannot read the table ({error.strerror})") from None
-    if not lines:
-        raise CompareError(f"{path}: empty table")
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise CompareError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CompareError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CompareError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise CompareError(f"{path}: fewer than two time points")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CompareError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0):
-        raise CompareError(f"{path}: time does not increase")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
-
-
-# BITS
-
-def falling_edges(time, value, level):
-    above = value > level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def valid_bits(table, path, bits=BITS):
-    """DOUT at the CLK falling edges from the first one with DVALID high, as the conversion bench reads it."""
-    time, clock = table["time"], table["v(clk)"]
-    low, high = float(np.min(clock)), float(np.max(clock))
-    if high - low <= 0:
-        raise CompareError(f"{path}: CLK never switches")
-    level = 0.5 * (low + high)
-
-    edges = falling_edges(time, clock, level)
-    valid = np.interp(edges, time, table["v(dvalid)"]) > level
-    if not np.any(valid):
-        raise CompareError(f"{path}: DVALID never rises")
-    first = int(np.argmax(valid))
-    window = edges[first:first + bits]
-    if len(window) < bits:
-        raise CompareError(f"{path}: only {len(window)} clock periods after DVALID, {bits} needed")
-    return np.interp(window, time, table["v(dout)"]) > level, window[0]
 
 
 # COMMAND LINE
@@ -94,9 +25,9 @@ def main(argv=None):
         parser.error("--bits must be at least 1")
 
     try:
-        first, start_first = valid_bits(load(options.cosim), options.cosim, options.bits)
-        second, start_second = valid_bits(load(options.gates), options.gates, options.bits)
-    except CompareError as error:
+        first, start_first, _ = valid_bits(load(options.cosim, COLUMNS), options.bits)
+        second, start_second, _ = valid_bits(load(options.gates, COLUMNS), options.bits)
+    except MeasureError as error:
         print(f"seq_compare: {error}", file=sys.stderr)
         return 2
 

@@ -30,44 +30,43 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-All figures below come from schematic runs with estimated wire loads (int1 is not drawn yet), in
-the CI run of `signoff run signoff/nelka_sigma.toml` on 2026-12-23 unless the row says otherwise.
-Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R
-and C). The power-down rows run at 125 C at every corner. The model and the layout do not exist yet,
-so there is no SNDR figure and no extracted figure. signoff/pending lists what is not met or not
-built.
+The figures below come from one run of .ci/run on a clean clone on 2026-12-23 (`signoff run` on
+signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise. int1 is drawn, and
+every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
+schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
+and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at every
+corner. The model does not exist yet, so there is no SNDR figure. signoff/pending lists what is
+not met or not built.
 
-| row (specification limit) | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|
-| 256-bit mean error at +0.6 V / -0.6 V DC (at most 2 %FS) | 0.00 / 0.00 | 0.00 / not measured | not measured | met at tt; runs stopped in ngspice elsewhere |
-| supply current while converting, tt only (at most 330 uA) | 258.0 / 258.1 | | | met |
-| power-down current at 125 C (at most 2 uA) | 0.68 | 0.38 | 1.96 | met |
-| power-down current at 125 C with VDDL at 0 V (own row, at most 2 uA) | 0.045 | 0.037 | 0.072 | met |
-| wake-up, PD release to DVALID (at most 20 us) | not measured | not measured | 12.94 | runs at tt and ss_cold stopped in ngspice |
-| first-integrator virtual-ground peak (at most 80 mV) | 53.1 | 54.4 | 70.1 | met |
-| first-OTA net charge per step, stretch (at most 10 %) | 11.7 | 12.1 | 11.7 | missed, gates nothing |
-| first OTA DC gain (at least 60 dB) | 78.0 | 77.0 | 78.2 | met |
-| first integrator loop phase margin (at least 60 deg) | 96.1 | 99.6 | 93.4 | met |
-| first OTA common-mode phase margin (at least 45 deg) | 91.5 | 91.9 | 91.0 | met |
-| second integrator loop phase margin (at least 60 deg) | 90.8 | 91.6 | 90.1 | met |
-| second OTA common-mode phase margin (at least 45 deg) | 89.0 | 89.4 | 88.7 | met |
-| bias start-up, worst of enable and supply ramp (at most 10 us) | 0.077 | 0.085 | 0.076 | met |
-| SNDR on the model (at least 84 dB) | | | | model not built |
+| row (limit) | source | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+RESULT_ROWS
 
-Beside the rows, vg_step prints the phase-1 figures at ss_cold: a summing-node peak of 80.2 mV
-as phase 1 opens, an OUT1 error of 0.012 mV at the end of phase 1 and an input sampling error of
-90.7 uV. The loop unity-gain frequency of OTA1 is 13.9 to 17.2 MHz over the corners, and OTA1
-draws about 150 uA at tt.
+int1 passes DRC with no violation and LVS with 181 devices and 27 ports matched, and its
+extraction holds 3589 fF of wiring (signoff/int1.toml). It measures 347 by 311 um
+(107,283 um2). The planted faults tests/faults/c3_on_outn.patch and
+tests/faults/int1_c3_on_c1.patch are both caught in the same run.
 
-One whole-macro conversion run at tt (332 clocks from power-up, 769 MOS in the macro, 504 of them
-in the sequencer, 845 with the bench fixture) took 2366 s of CPU on one thread, 39 minutes
-against the 14 minutes planned, with 242 time points a clock (82,144 in all). The whole CI run
-took 55 minutes 40 seconds on 8 cores (341 CPU minutes), against the aim of 30 minutes.
+![int1 layout](doc/int1_layout.png)
 
-Many whole-macro runs do not finish yet. In the CI run, 8 of the 12 conversion runs and 2 of the 3
-wake-up runs stopped in ngspice with "timestep too small" at a clock edge, so dc_mean,
-dc_mean_mismatch and wakeup are not measured at every corner and stand in signoff/pending. The
-runs are deterministic, so the same runs stop at the same times on every CI run.
+### Run time
+
+CI_TIME
+
+| run | CPU time | note |
+|---|---|---|
+| one conversion at tt, sequencer co-simulated | 16.9 min | `make seq-compare`, run alone, 376 time points a clock; the budget is 10 min and is not met |
+| one conversion at tt, sequencer as kit transistors | about 38 min | the same target |
+| first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
+| one wake-up run (about 200 clocks, sequencer as kit transistors) | WAKE_CPU | CI run |
+
+The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
+before the source impedance went into the fixture). Both give 192 ones in 256 bits and the same
+first-bit time, but 28 bits differ, at positions 61 to 98 and 201 to 218, where the idle pattern
+of the half-scale input shifts phase locally. The cause is not established.
+
+Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
+the machine's load.
 
 ## Macro ports
 
@@ -92,14 +91,14 @@ and raise DVALID over an unpowered analog part.
 
 | block | file | contents |
 |---|---|---|
-| int1 | cells/int1.sp | folded-cascode OTA (PMOS input), SC CMFB, C1 with the DAC switches, C2, the C3 compensation network, reset |
+| int1 | cells/int1.sp, layout/int1.py | folded-cascode OTA (PMOS input), SC CMFB, C1 with the DAC switches, C2, the C3 compensation network, reset; drawn, and simulated from its extracted layout |
 | int2 | cells/int2.sp | folded-cascode OTA, SC CMFB, C4, C5, reset |
 | qsum | cells/qsum.sp | passive feedforward sum on unit capacitors (1 : 16 : 16) |
 | comp | cells/comp.sp | StrongARM comparator, NAND SR latch held by BIAS_EN in power-down, bit down-shifter to VDDL |
 | clkgen | cells/clkgen.sp | ACLK level shifter, non-overlapping phases with delayed copies, BIAS_EN and RST shifters |
 | bias | cells/bias.sp | beta multiplier on rppd with start-up, OTA currents, VCMI, VCMO and VCMC |
 | nelka_seq | rtl/nelka_seq.sv | wake-up sequencer, clock gate and buffer for ACLK, DOUT register, synthesised onto sg13g2_stdcell |
-| macro | top/nelka_sigma.sp | connects the blocks, with estimated wire loads |
+| macro | top/nelka_sigma.sp | connects the blocks, with estimated wire loads, in two views: the sequencer as kit transistors (nelka_sigma) or co-simulated (nelka_sigma_cosim, top/nelka_seq_cosim.sp) |
 
 ## Running
 
@@ -109,7 +108,16 @@ IHP SG13G2 kit in $PDK_ROOT come with the machine):
     make main            # the whole macro converting a DC input at tt, prints the bit mean
     make test            # CI: set-up, build, own tests, signoff run on each configuration
 
-`make main DCIN=-0.6` converts another DC level (volts, differential). The project needs
+`make main DCIN=-0.6` converts another DC level (volts, differential). Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws int1 into build/layout/int1.gds with KLayout from the kit's PCells |
+| `make layout-png` | writes doc/int1_layout.png from that GDS |
+| `make seq-compare` | one conversion at tt with each view of the sequencer, and the 256 bits compared (about an hour) |
+| `make crossings` | the shortest bench of each block at the crossings of the ranges, written to doc/crossings.rst |
+
+ The project needs
 `signoff`, the sign-off command installed on the machine. Only its verdict SIGNOFF PASS (the last
 line of `signoff run`) is signed off. SIGNOFF OPEN means that every item still failing is on
 the pending list, signoff/pending, which CI prints.
