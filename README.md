@@ -40,7 +40,33 @@ not met or not built.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / run stopped at 39.07 us | 0.00 / 0.00 | not met: one run stops |
+| the same at tt, dc_mean_tt (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | | | met |
+| the same over 3 mismatch samples at tt, dc_mean_mismatch (at most 2 %FS) | extracted int1 | 0.00 in all six runs | | | met |
+| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 265.6 / 265.7 | | | met |
+| power-down current at 125 C, powerdown_current (at most 2 uA) | schematic | 0.348 | 0.124 | 1.424 | met |
+| power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | schematic | 0.032 | 0.023 | 0.062 | met |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | WAKE_TT | run stopped at 23.44 us | WAKE_FF | not met: a run stops |
+| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.3 | 32.6 | 50.3 | met |
+| first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 11.9 | 12.0 | 12.1 | missed, gates nothing |
+| first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.0 | 75.6 | 78.8 | met |
+| first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.6 | 93.1 | 92.0 | met |
+| first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.3 | 91.3 | 91.2 | met |
+| second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
+| second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 90.8 | 90.8 | 90.9 | met |
+| bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | schematic | 4.18 | 4.94 | 3.51 | met |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.23 | 2.53 | 2.09 | met (signoff sim after the CI run, see below) |
+| C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
+| SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
+
+In that CI run dac_timing stopped in ngspice at tt. Its ACLK buffer was then fed through 1 kOhm, as
+the fixture's buffers are, and the row figures above come from `signoff sim` at each corner on that
+deck. supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
+and PD buffers. The co-simulated sequencer draws nothing in it. The logic's current while it
+counts is idd_logic_ua of the wake-up bench, the whole VDDL supply during the 64 reset clocks with
+the transistor-level sequencer and the fixture's buffers (2.40 uA at tt and 2.06 uA at ss_cold in
+`signoff sim` runs before this landing's last changes). ota1_loop and ota2_loop print loop unity-gain
+frequencies of 8.6 to 10.5 MHz and 11.3 to 14.9 MHz over the corners.
 
 int1 passes DRC with no violation and LVS with 181 devices and 27 ports matched, and its
 extraction holds 3589 fF of wiring (signoff/int1.toml). It measures 347 by 311 um
