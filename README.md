@@ -46,7 +46,7 @@ not met or not built.
 | supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 265.6 / 265.7 | | | met |
 | power-down current at 125 C, powerdown_current (at most 2 uA) | schematic | 0.348 | 0.124 | 1.424 | met |
 | power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | schematic | 0.032 | 0.023 | 0.062 | met |
-| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | WAKE_TT | run stopped at 23.44 us | WAKE_FF | not met: a run stops |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | 12.94 | run stopped at 23.44 us | 12.94 | not met: a run stops |
 | first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.3 | 32.6 | 50.3 | met |
 | first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 11.9 | 12.0 | 12.1 | missed, gates nothing |
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.0 | 75.6 | 78.8 | met |
@@ -77,14 +77,18 @@ tests/faults/int1_c3_on_c1.patch are both caught in the same run.
 
 ### Run time
 
-CI_TIME
+The CI run took 1 h 9 min 47 s on 8 cores and 435 CPU minutes (26,096 s, /usr/bin/time around
+.ci/run). That is past the 180 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so
+the budget stands in signoff/pending. That run ended SIGNOFF FAIL, because dac_timing stopped at tt
+and the stopped dc_mean and wakeup runs were not yet on the pending list. Both were then listed,
+and the dac_timing deck was mended, without a second CI run.
 
 | run | CPU time | note |
 |---|---|---|
 | one conversion at tt, sequencer co-simulated | 16.9 min | `make seq-compare`, run alone, 376 time points a clock; the budget is 10 min and is not met |
 | one conversion at tt, sequencer as kit transistors | about 38 min | the same target |
 | first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
-| one wake-up run (about 200 clocks, sequencer as kit transistors) | WAKE_CPU | CI run |
+| one wake-up run (about 200 clocks, sequencer as kit transistors) | about 45 min | CI run, 8 runs at once |
 
 The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
 before the source impedance went into the fixture). Both give 192 ones in 256 bits and the same
