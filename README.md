@@ -88,7 +88,7 @@ and the dac_timing deck was mended, without a second CI run.
 | one conversion at tt, sequencer co-simulated | 16.9 min | `make seq-compare`, run alone, 376 time points a clock; the budget is 10 min and is not met |
 | one conversion at tt, sequencer as kit transistors | about 38 min | the same target |
 | first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
-| one wake-up run (about 200 clocks, sequencer as kit transistors) | about 45 min | CI run, 8 runs at once |
+| one wake-up run (about 200 clocks, sequencer as kit transistors) | about 30 min | CI run, wall time of the run with 8 runs at once, where a conversion at tt also took 29 min |
 
 The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
 before the source impedance went into the fixture). Both give 192 ones in 256 bits and the same
