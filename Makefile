@@ -46,7 +46,7 @@ clean:
 # CROSSINGS
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI.
 crossings: seq
-	signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop vg_step dac_timing --out build/crossings
+	signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop vg_step dac_timing -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py build/crossings -o doc/crossings.rst
 
 # INT1 LAYOUT

@@ -53,6 +53,10 @@ rservp SVP VGP 1G
 rservn SVN VGN 1G
 rservc SVC CMS 1G
 
+* Starting guesses at the divider's levels. Without them the operating point fails at ss with bcs
+* passives, and ngspice falls back on its transient start, whose end leaves the 1 GOhm servos unsettled.
+.nodeset v(OUTP)={vdd*5/11} v(OUTN)={vdd*5/11} v(VGP)={vdd*2/11} v(VGN)={vdd*2/11} v(VCMO)={vdd*5/11} v(VCMI)={vdd*2/11}
+
 xdut INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDDA 0 int1
 
 .control
@@ -66,6 +70,19 @@ let vcmo_v = v(VCMO)
 let outcm = (v(OUTP) + v(OUTN))/2
 if ib1_ua < 2
   echo "IB1 of $&ib1_ua uA: the bias cell did not start"
+  quit 1
+end
+* At a true operating point the servos carry well under 0.1 nA, which is 0.1 V across 1 GOhm. More
+* means ngspice has returned the end of its transient start.
+let servo_na = abs(v(SVC) - v(CMS))
+if abs(v(SVP) - v(VGP)) > servo_na
+  let servo_na = abs(v(SVP) - v(VGP))
+end
+if abs(v(SVN) - v(VGN)) > servo_na
+  let servo_na = abs(v(SVN) - v(VGN))
+end
+if servo_na > 0.1
+  echo "servo current of $&servo_na nA: no operating point"
   quit 1
 end
 if abs(outcm - vcmo_v) > 0.03

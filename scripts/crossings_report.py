@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -19,7 +20,7 @@ class ReportError(Exception):
 # LIMITS
 
 def limits(root):
-    """Binding rows of the sign-off configuration, by figure."""
+    """Rows of the sign-off configuration, by figure, stretch rows included."""
     rows = {}
     for name in LIMIT_FILES:
         path = root / name
@@ -28,8 +29,6 @@ def limits(root):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ReportError(f"{path}: cannot read the limits ({error})") from None
         for row in data.get("spec", []):
-            if row.get("stretch"):
-                continue
             rows.setdefault(row["figure"], []).append(row)
     return rows
 
@@ -77,12 +76,13 @@ def last_word(folder):
 
 
 def verdict(value, rows):
+    stretch = all(row.get("stretch") for row in rows)
     for row in rows:
         if "min" in row and value < row["min"]:
-            return f"missed (at least {row['min']:g})"
+            return f"missed (stretch, at least {row['min']:g})" if stretch else f"missed (at least {row['min']:g})"
         if "max" in row and value > row["max"]:
-            return f"missed (at most {row['max']:g})"
-    return "met"
+            return f"missed (stretch, at most {row['max']:g})" if stretch else f"missed (at most {row['max']:g})"
+    return "met (stretch)" if stretch else "met"
 
 
 def collect(spec, bench, corner_name, rows):
@@ -131,6 +131,8 @@ def report(root, run_folder, benches):
         "Every figure below is from the schematic and is judged against the specification's limit of",
         "its row. These runs are not part of CI.",
         "",
+        *textwrap.wrap("The benches are " + ", ".join(benches) + ".", 100),
+        "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -143,11 +145,27 @@ def report(root, run_folder, benches):
     for corner in corners(root):
         text += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {corner['vdd']:g}",
                  f"     - {corner['temp']:g}", f"     - {corner.get('res', 'typ')} / {corner.get('cap', 'typ')}"]
-    text += [""] + table(lines) + [""]
-    misses = sum(1 for line in lines if line[4] != "met")
-    text += [f"{misses} of {len(lines)} results are other than met. doc/failures.rst and signoff/pending say",
-             "what was done about each.", ""]
+    text += [""] + table(lines) + [""] + summary(lines)
     return "\n".join(text).rstrip() + "\n"
+
+
+def summary(lines):
+    unfinished = [line for line in lines if not line[2]]
+    missed = [line for line in lines if line[2] and line[4].startswith("missed") and "stretch" not in line[4]]
+    stretch = [line for line in lines if "stretch" in line[4] and line[4].startswith("missed")]
+    text = []
+    if not unfinished and not missed:
+        text += ["Every run finished, and every figure with a binding limit is met."]
+    else:
+        runs = f"{len(unfinished)} run gave" if len(unfinished) == 1 else f"{len(unfinished)} runs gave"
+        figures = f"{len(missed)} figure misses" if len(missed) == 1 else f"{len(missed)} figures miss"
+        text += [f"{runs} no figure and {figures} a binding limit. doc/failures.rst and signoff/pending",
+                 "say what was done about each."]
+    for figure in sorted({(line[0], line[2]) for line in stretch}):
+        runs = ", ".join(line[1] for line in stretch if (line[0], line[2]) == figure)
+        sentence = f"{figure[0]}.{figure[1]} misses its stretch row at {runs}. Stretch rows gate nothing, as in sign-off."
+        text += [""] + textwrap.wrap(sentence, 100)
+    return text + [""]
 
 
 def main(argv=None):
