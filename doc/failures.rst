@@ -172,3 +172,14 @@ fixture's kit buffer. The co-simulated conversion at ss_cold and -0.6 V converte
 it, but both wake-up runs with the transistor-level sequencer stopped within 4 us, each a few ns
 before a falling crossing of the sine, while the buffer input passed slowly through its switching
 region. The decks went back to the 0.3 ns PULSE through 1 kOhm.
+
+ota1_loop without an operating point at ss with bcs passives
+-------------------------------------------------------------
+
+At the ss_passives_bcs crossing, ota1_loop reported an output common mode of 1.01 V against
+VCMO at 1.49 V. The direct operating point, gmin stepping and source stepping had all failed,
+and ngspice had returned the end of its transient start, where the 1 GOhm servos were still
+carrying 9.7 nA. The OTA itself was sound: started from the divider levels it settles at 1.496 V
+output common mode. The bench now gives the same starting guesses as ota2_loop and stops with
+"no operating point" when any servo carries more than 0.1 nA. Its sign-off figures at tt,
+ss_cold and ff_hot did not change beyond the third decimal.
