@@ -140,6 +140,9 @@ the row says otherwise.
      - The decks use the configuration's gear. The second stop was a NaN in a kit gate driven
        straight by the corner of the ideal clock ramp, and the fixture now drives its kit buffers
        through 1 kOhm (doc/failures.rst). The stopped case converts to the end at 0.00 %FS.
+       Two runs at ss_cold still stop during a latch regeneration 2 to 4 ns after a CLK falling
+       edge, with the solution at NaN for every step and with either solver. They are open in
+       signoff/pending.
      - Every whole-macro run of CI, at every corner and mismatch sample.
    * - L2
      - A conversion run cost 40 to 44 CPU minutes, and the runs of CI about 540, past the

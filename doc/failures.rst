@@ -183,3 +183,34 @@ carrying 9.7 nA. The OTA itself was sound: started from the divider levels it se
 output common mode. The bench now gives the same starting guesses as ota2_loop and stops with
 "no operating point" when any servo carries more than 0.1 nA. Its sign-off figures at tt,
 ss_cold and ff_hot did not change beyond the third decimal.
+
+Stops during a regeneration at ss_cold
+--------------------------------------
+
+Two whole-macro runs still stop with "timestep too small", both at ss_cold: the conversion at
+-0.6 V at 39.0665 us and the wake-up at 23.4396 us, 4 ns and 2 ns after a CLK falling edge. We
+reran both from copies of their run folders, paused them two time points before the stop with
+``stop after`` and dumped every node. With ``set ngdebug`` the whole solution turns to NaN at
+every step size, so the first node that ngspice names is only the first in node order.
+
+- In the wake-up, the ACLK level shifter in clkgen is regenerating. At 1.08 V and -40 C its
+  VDDL-side inverter raises ACLKB at only 0.57 V/ns, SH falls slowly against the cross-coupled
+  PMOS, and SHB has been pulled to -0.43 V through the PMOS gate-drain capacitance while its
+  pull-down is off.
+- In the conversion, the comparator is regenerating (its outputs fall at 12 V/ns) and clkgen's
+  phase-1 delay node is moving.
+- In both, floating series nodes of int1's DAC gating NOR gates sit 85 to 124 mV above VDDA,
+  and a few flip-flop internal nodes of the sequencer sit up to 0.24 V outside VDDL.
+
+What we tried, each on a copy of the run folder:
+
+- A 1 pS shunt on every node (``rshunt=1e12``): the conversion then converts to the end at
+  0.00 %FS, but the wake-up stops later, at 31.2521 us, again 2 ns after a CLK falling edge.
+- KLU in place of the default solver, on a tt case that stops at 6.25236 us with reltol 2e-3:
+  it stops at the same time, so the NaN does not come from the pivoting of one solver.
+- Looser tolerances (reltol 2e-3, chgtol 1e-13, trtol 10) make runs at tt stop as well, each a
+  few ns after a CLK falling edge, while clkgen's phase-1 NOR output with its delay capacitor
+  is switching.
+
+The device that produces the NaN is not identified, because ngspice does not report which
+device stamped it. The decks were left unchanged, and both rows stay in signoff/pending.
