@@ -212,5 +212,14 @@ What we tried, each on a copy of the run folder:
   few ns after a CLK falling edge, while clkgen's phase-1 NOR output with its delay capacitor
   is switching.
 
+- On the same tt case, itl4 = 100 stops at the same time, and extra source breakpoints 1.5 and
+  3.5 ns after every CLK edge, which restart the step there, move the stop to 6.6431 us, again
+  2.5 ns after a CLK falling edge.
+
 The device that produces the NaN is not identified, because ngspice does not report which
-device stamped it. The decks were left unchanged, and both rows stay in signoff/pending.
+device stamped it. ngspice also does not restore the last accepted solution after a rejected
+step, and the kit's MOS models, which are compiled Verilog-A, take their first Newton point
+from the last iterate rather than from a prediction, so one attempt that ends at NaN leaves
+every smaller step at NaN as well. We read this in ngspice's transient and OSDI load routines
+and have not confirmed it in a build of our own. The decks were left unchanged, and both rows
+stay in signoff/pending.
