@@ -95,6 +95,32 @@ before the source impedance went into the fixture). Both give 192 ones in 256 bi
 first-bit time, but 28 bits differ, at positions 61 to 98 and 201 to 218, where the idle pattern
 of the half-scale input shifts phase locally. The cause is not established.
 
+We also measured where a conversion run's time goes, on copies of the sign-off deck at tt and
++0.6 V (schematic blocks with the extracted int1), with 5 to 13 other runs on the machine, so
+runs are compared by time points and iterations. Over the first 40 clocks, device evaluation
+takes 81 % of the time and the matrix 15 %, which is why KLU gains little. The extracted int1
+holds 164 of the 422 MOS, because each finger is its own transistor, and 171 of the 263 MIM
+units. Two thirds of the time points fall within 2 ns after an edge of CLK, ACLK, P1, P2 or
+LATCH.
+
+| change, first 40 clocks | time points tried | iterations |
+|---|---|---|
+| none | 20,063 | 69,886 |
+| reltol 2e-3 | 15,236 | 53,677 |
+| chgtol 1e-13 | 13,593 | 55,416 |
+| trtol 10 | 17,788 | 62,729 |
+| abstol 1e-10, vntol 1e-5, rshunt 1e12 or maxord 2 | within 0.1 % of none | within 2 % of none |
+| int1 fingers and MIM units merged | 20,242 | 70,436, at 19 % less CPU |
+
+No tolerance qualifies yet. A tight run (reltol 1e-4) and the default run give the same 0.00 %FS
+but differ in 52 of the 256 bits, because the half-scale input switches between idle patterns
+with the same mean, so the bit test cannot tell a tolerance apart at this input. Of the full
+runs with a looser tolerance or the merged int1, only reltol 2e-3 alone reached the end (24 %
+less CPU). The six others stopped 1.8 to 2.6 ns after a CLK falling edge, the same failure that
+keeps dc_mean and wakeup open (doc/failures.rst). Merging the int1 fingers together with reltol
+2e-3 came to about 9.3 CPU minutes on the probe, so that is the route to the budget once the
+stop is mended.
+
 Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
 the machine's load.
 
