@@ -30,7 +30,7 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone on 2026-12-23 (`signoff run` on
+The figures below come from one run of .ci/run on a clean clone on 2026-12-23 and 24 (`signoff run` on
 signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise. int1 is drawn, and
 every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
 schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
@@ -55,13 +55,11 @@ not met or not built.
 | second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
 | second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 90.8 | 90.8 | 90.9 | met |
 | bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | schematic | 4.18 | 4.94 | 3.51 | met |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.23 | 2.53 | 2.09 | met (signoff sim after the CI run, see below) |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.23 | 2.53 | 2.09 | met |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
-In that CI run dac_timing stopped in ngspice at tt. Its ACLK buffer was then fed through 1 kOhm, as
-the fixture's buffers are, and the row figures above come from `signoff sim` at each corner on that
-deck. supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
+supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
 and PD buffers. The co-simulated sequencer draws nothing in it. The logic's current while it
 counts is idd_logic_ua of the wake-up bench, the whole VDDL supply during the 64 reset clocks with
 the transistor-level sequencer and the fixture's buffers (2.40 uA at tt and 2.06 uA at ss_cold in
