@@ -119,6 +119,11 @@ keeps dc_mean and wakeup open (doc/failures.rst). Merging the int1 fingers toget
 2e-3 came to about 9.3 CPU minutes on the probe, so that is the route to the budget once the
 stop is mended.
 
+A second CI run on a clean clone, on 2026-12-23 and 24 with the ota1_loop and crossing changes,
+ended with exit status 0 after 2 h 17 min on 8 cores and 868 CPU minutes (52,055 s), the signoff
+run of nelka_sigma ending SIGNOFF OPEN on the pending list. The machine was shared with other
+runs for its first hour, and under that load one conversion took about 50 CPU minutes.
+
 Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
 the machine's load.
 
