@@ -79,7 +79,7 @@ The CI run took 1 h 9 min 47 s on 8 cores and 435 CPU minutes (26,096 s, /usr/bi
 .ci/run). That is past the 180 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so
 the budget stands in signoff/pending. That run ended SIGNOFF FAIL, because dac_timing stopped at tt
 and the stopped dc_mean and wakeup runs were not yet on the pending list. Both were then listed,
-and the dac_timing deck was mended, without a second CI run.
+and the dac_timing deck was mended. The second CI run below covers both changes.
 
 | run | CPU time | note |
 |---|---|---|
