@@ -11,15 +11,15 @@ etail_a TAIL_A 0 value={v(VDDA_A) - 1.5}
 etop_a  TOP_A  0 value={v(VDDA_A) - 0.4}
 
 * int1 bias, tail and top sources on IB1
-xa1bp    nd1_a nd1_a  VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=4
+xa1bp    nd1_a nd1_a  VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=1
 xa1bpn   VBN1_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=1
 xa1bpnc  VBNC1_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=1
 xa1bn    VBN1_A VBN1_A 0 0 sg13_hv_nmos w=4u l=4u ng=1
 xa1bnc   VBNC1_A VBNC1_A 0 0 sg13_hv_nmos w=0.5u l=3u ng=1
 xa1cbn   VBN1_A 0 cap_cmim w=26u l=26u
-xa1tail  TAIL_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=100u l=4u ng=25
-xa1topp  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=10
-xa1topn  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=10
+xa1tail  TAIL_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=100u l=4u ng=4
+xa1topp  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=2
+xa1topn  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=2
 
 * int2 bias, tail and top sources on IB2
 xa2bp    IB2_A IB2_A  VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=4

@@ -1,7 +1,7 @@
 .subckt int1 INP INN VREF OUTP OUTN VGP VGN GP GN CMS CMFB D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB VCMI VCMO VDDA VSS
 
 * BIAS
-xbp    IB   IB   VDDA VDDA sg13_hv_pmos w=16u l=4u ng=4
+xbp    IB   IB   VDDA VDDA sg13_hv_pmos w=16u l=4u ng=1
 xbpn   VBN  IB   VDDA VDDA sg13_hv_pmos w=8u l=4u ng=1
 xbpnc  VBNC IB   VDDA VDDA sg13_hv_pmos w=8u l=4u ng=1
 xbn    VBN  VBN  VSS  VSS  sg13_hv_nmos w=4u l=4u ng=1
@@ -11,22 +11,24 @@ xbpc   VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1      ; weak diode, leaves
 xcbn   VBN  VSS  cap_cmim w=26u l=26u                         ; 1 pF, holds VBN against CMFB refresh kicks
 
 * INPUT PAIR
-xtail  TAIL  IB VDDA VDDA sg13_hv_pmos w=100u l=4u ng=25   ; 62.5 uA, recovers the P2 settling the C3 resistors cost
-xinp   FOLDN GP TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12    ; large gate area for flicker noise
-xinn   FOLDP GN TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+* The large devices have few wide fingers because the extractor gives one transistor per finger, and the
+* whole-macro benches simulate this cell extracted.
+xtail  TAIL  IB VDDA VDDA sg13_hv_pmos w=100u l=4u ng=4    ; 62.5 uA, recovers the P2 settling the C3 resistors cost
+xinp   FOLDN GP TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=4     ; large gate area for flicker noise
+xinn   FOLDP GN TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=4
 xctail TAIL  VDDA cap_cmim w=36.5u l=36.5u                   ; 2 pF, gives the summing-node common mode the gate capacitance
 
 * FOLDED CASCODE
-xtopp  TOPP  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=10   ; scaled with the tail
-xtopn  TOPN  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=10
-xpcp   OUTP  VBPC TOPP  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=2 ; scaled to keep the top headroom
-xpcn   OUTN  VBPC TOPN  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=2
-xncp   OUTP  VBNC FOLDP VSS  sg13_hv_nmos w=12.5u l=1u ng=2
-xncn   OUTN  VBNC FOLDN VSS  sg13_hv_nmos w=12.5u l=1u ng=2
-xsnp   FOLDP VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5     ; scaled with the tail
-xsnn   FOLDN VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
-xcmp   FOLDP CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
-xcmn   FOLDN CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=5
+xtopp  TOPP  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=2    ; scaled with the tail
+xtopn  TOPN  IB   VDDA  VDDA sg13_hv_pmos w=50u l=4u ng=2
+xpcp   OUTP  VBPC TOPP  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=1 ; scaled to keep the top headroom
+xpcn   OUTN  VBPC TOPN  VDDA sg13_hv_pmos w=12.5u l=0.5u ng=1
+xncp   OUTP  VBNC FOLDP VSS  sg13_hv_nmos w=12.5u l=1u ng=1
+xncn   OUTN  VBNC FOLDN VSS  sg13_hv_nmos w=12.5u l=1u ng=1
+xsnp   FOLDP VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=2     ; scaled with the tail
+xsnn   FOLDN VBN  VSS   VSS  sg13_hv_nmos w=25u l=4u ng=2
+xcmp   FOLDP CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=2
+xcmn   FOLDN CMFB VSS   VSS  sg13_hv_nmos w=25u l=4u ng=2
 
 * CMFB
 xccp   CMS  OUTP cap_cmim w=8.1u l=8.1u
@@ -64,8 +66,8 @@ xggn1  DGND P2DB VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xggn2  DGND D    VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 
 * DAC SWITCHES
-xdrp   BOTP DREF VREF VSS sg13_hv_nmos w=10u l=0.45u ng=2      ; only 1.8 V of drive at 3.0 V with body effect
-xdgn   BOTN DGND VREF VSS sg13_hv_nmos w=10u l=0.45u ng=2
+xdrp   BOTP DREF VREF VSS sg13_hv_nmos w=10u l=0.45u ng=1      ; only 1.8 V of drive at 3.0 V with body effect
+xdgn   BOTN DGND VREF VSS sg13_hv_nmos w=10u l=0.45u ng=1
 xdzp   BOTP DGND VSS  VSS sg13_hv_nmos w=5u l=0.45u ng=1
 xdzn   BOTN DREF VSS  VSS sg13_hv_nmos w=5u l=0.45u ng=1
 
@@ -93,9 +95,9 @@ xtcnb  C3TN P1B VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 xr3p   C3TP C3SP VSS rppd w=2u l=11.3u                        ; 1.5 kOhm, its switch has the higher resistance
 xr3n   C3TN C3SN VSS rppd w=2u l=11.3u
 xtop   C3SP P2  OUTP VSS  sg13_hv_nmos w=4u l=0.45u ng=1
-xtopb  C3SP P2B OUTP VDDA sg13_hv_pmos w=8u l=0.4u ng=2
+xtopb  C3SP P2B OUTP VDDA sg13_hv_pmos w=8u l=0.4u ng=1
 xton   C3SN P2  OUTN VSS  sg13_hv_nmos w=4u l=0.45u ng=1
-xtonb  C3SN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=2
+xtonb  C3SN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=1
 
 * RESET
 * Both sides are tied to the reference levels, which shorts them and keeps the common modes in place.

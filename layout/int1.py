@@ -171,12 +171,12 @@ bottom_n = [
     ("n", 4, 4, 1, "VBN", "VBN", "VSS"),            # xbn
     ("n", 0.5, 3, 1, "VBNC", "VBNC", "VSS"),        # xbnc
     ("n", 4, 4, 1, "VBPC", "VBN", "VSS"),           # xbnp
-    ("n", 12.5, 1, 2, "OUTP", "VBNC", "FOLDP"),     # xncp
-    ("n", 25, 4, 5, "FOLDP", "VBN", "VSS"),         # xsnp
-    ("n", 25, 4, 5, "FOLDP", "CMFB", "VSS"),        # xcmp
-    ("n", 25, 4, 5, "FOLDN", "CMFB", "VSS"),        # xcmn
-    ("n", 25, 4, 5, "FOLDN", "VBN", "VSS"),         # xsnn
-    ("n", 12.5, 1, 2, "OUTN", "VBNC", "FOLDN"),     # xncn
+    ("n", 12.5, 1, 1, "OUTP", "VBNC", "FOLDP"),     # xncp
+    ("n", 25, 4, 2, "FOLDP", "VBN", "VSS"),         # xsnp
+    ("n", 25, 4, 2, "FOLDP", "CMFB", "VSS"),        # xcmp
+    ("n", 25, 4, 2, "FOLDN", "CMFB", "VSS"),        # xcmn
+    ("n", 25, 4, 2, "FOLDN", "VBN", "VSS"),         # xsnn
+    ("n", 12.5, 1, 1, "OUTN", "VBNC", "FOLDN"),     # xncn
     ("n", 1, 0.45, 1, "CSOP", "P1D", "OUTP"),       # xsop1
     ("n", 1, 0.45, 1, "CSOP", "P2D", "VCMO"),       # xsop2
     ("n", 1, 0.45, 1, "CSON", "P2D", "VCMO"),       # xson2
@@ -191,10 +191,10 @@ bottom_n = [
     ("n", 1, 0.45, 1, "DREF", "DB", "VSS"),         # xgrn2
     ("n", 1, 0.45, 1, "DGND", "D", "VSS"),          # xggn2
     ("n", 1, 0.45, 1, "DGND", "P2DB", "VSS"),       # xggn1
-    ("n", 10, 0.45, 2, "BOTP", "DREF", "VREF"),     # xdrp
+    ("n", 10, 0.45, 1, "BOTP", "DREF", "VREF"),     # xdrp
     ("n", 5, 0.45, 1, "BOTP", "DGND", "VSS"),       # xdzp
     ("n", 5, 0.45, 1, "BOTN", "DREF", "VSS"),       # xdzn
-    ("n", 10, 0.45, 2, "BOTN", "DGND", "VREF"),     # xdgn
+    ("n", 10, 0.45, 1, "BOTN", "DGND", "VREF"),     # xdgn
     ("n", 2, 0.45, 1, "C1TP", "P1", "VCMI"),        # xtip
     ("n", 2, 0.45, 1, "C1TN", "P1", "VCMI"),        # xtin
     ("n", 4, 0.45, 1, "C1SP", "P2", "VGP"),         # xtvp
@@ -246,8 +246,8 @@ bottom_p = [
     ("p", 4, 0.4, 1, "GGX", "P2DB", "VDDA"),        # xggp1
     ("p", 4, 0.4, 1, "C3TP", "P1B", "VCMO"),        # xtcpb
     ("p", 4, 0.4, 1, "C3TN", "P1B", "VCMO"),        # xtcnb
-    ("p", 8, 0.4, 2, "C3SP", "P2B", "OUTP"),        # xtopb
-    ("p", 8, 0.4, 2, "C3SN", "P2B", "OUTN"),        # xtonb
+    ("p", 8, 0.4, 1, "C3SP", "P2B", "OUTP"),        # xtopb
+    ("p", 8, 0.4, 1, "C3SN", "P2B", "OUTN"),        # xtonb
     ("p", 2, 0.4, 1, "RSTB", "RST", "VDDA"),        # xrip
     ("p", 4, 0.4, 1, "OUTP", "RSTB", "VCMO"),       # xropb
     ("p", 4, 0.4, 1, "OUTN", "RSTB", "VCMO"),       # xronb
@@ -270,20 +270,30 @@ channel_bottom = BOTTOM_TOP + 1.0
 channel_top = channel_bottom + CHANNEL_TRACKS * TRACK + 0.4
 
 # TOP ROW
-# PMOS on VDDA, with the input quad in an NWell of its own on TAIL.
+# PMOS on VDDA, with the input quad in an NWell of its own on TAIL. A tie row below reaches only about
+# 18 um of finger within the 20 um latch-up distance, so every group also has a tie row above.
 TOP_BOTTOM = channel_top + 3.0
+
+
+def tie_above(start, length, low, y):
+    """A further NWell tie row at y, strapped on Metal1 down the left edge to the tie row at low."""
+    place("ntap1", {"w": f"{length}u", "l": "1u"}, start, y)
+    rect(METAL[1], start - 1.4, y + 0.03, start + 0.3, y + 0.97)
+    rect(METAL[1], start - 1.4, low + 0.03, start - 1.0, y + 0.97)
+
+
 tops = []
 x = LEFT + 3.0
 left_start = x
 top_left = [
-    ("p", 16, 4, 4, "IB", "IB", "VDDA"),            # xbp
+    ("p", 16, 4, 1, "IB", "IB", "VDDA"),            # xbp
     ("p", 8, 4, 1, "VBN", "IB", "VDDA"),            # xbpn
     ("p", 8, 4, 1, "VBNC", "IB", "VDDA"),           # xbpnc
     ("p", 1, 2, 1, "VBPC", "VBPC", "VDDA"),         # xbpc
-    ("p", 50, 4, 10, "TOPP", "IB", "VDDA"),         # xtopp
-    ("p", 12.5, 0.5, 2, "OUTP", "VBPC", "TOPP"),    # xpcp
-    ("p", 12.5, 0.5, 2, "OUTN", "VBPC", "TOPN"),    # xpcn
-    ("p", 50, 4, 10, "TOPN", "IB", "VDDA"),         # xtopn
+    ("p", 50, 4, 2, "TOPP", "IB", "VDDA"),          # xtopp
+    ("p", 12.5, 0.5, 1, "OUTP", "VBPC", "TOPP"),    # xpcp
+    ("p", 12.5, 0.5, 1, "OUTN", "VBPC", "TOPN"),    # xpcn
+    ("p", 50, 4, 2, "TOPN", "IB", "VDDA"),          # xtopn
 ]
 for model, w, l, ng, d, g, s in top_left:
     right, _, high = mos(model, w, l, ng, x + 0.8, "top", d, g, s, TOP_BOTTOM)
@@ -292,67 +302,74 @@ for model, w, l, ng, d, g, s in top_left:
 left_end = x
 tie_y = TOP_BOTTOM - 2.2
 tap("ntap1", round(left_end - left_start, 2), left_start, tie_y, "VDDA", "top", left_start - 1.2)
-rect(NWELL, left_start - 1.6, tie_y - 1.0, left_end + 1.0, max(tops) + 0.8)
+left_tie = max(tops) + 0.5
+tie_above(left_start, round(left_end - left_start, 2), tie_y, left_tie)
+rect(NWELL, left_start - 1.6, tie_y - 1.0, left_end + 1.0, left_tie + 2.0)
 
 # INPUT QUAD
 # Each input device is split in halves on a diagonal, with a dummy at each end of both rows. The
-# upper row sits 3.3 um to the right so that its Metal2 drops pass between those of the lower row.
+# upper row sits 3.2 um to the right so that its Metal2 drops pass between those of the lower row,
+# and a TAIL tie row runs between the two rows.
 quad_start = left_end + 5.0
-QUAD_SHIFT = 3.3
-UPPER = TOP_BOTTOM + 13.5
+QUAD_SHIFT = 3.2
+HALF_W, HALF_NG = 60, 2
+QUAD_FINGER = HALF_W / HALF_NG
+middle_tie = TOP_BOTTOM + QUAD_FINGER + 2.7
+UPPER = middle_tie + 2.2
 
 
 def dummy(x, align):
     """A shorted dummy: gate, source and drain joined on Metal1 and tied to TAIL."""
     y = align + 0.9
-    cell = place("pmosHV", {"w": "10u", "l": "1.5u", "ng": "1"}, x, y)
+    height = QUAD_FINGER
+    cell = place("pmosHV", {"w": f"{height}u", "l": "1.5u", "ng": "1"}, x, y)
     strips = boxes(cell, METAL[1])
     rect(METAL[1], x - 0.75, y - 0.9, x + strips[0].right, y - 0.5)
     rect(METAL[1], x + strips[0].left, y - 0.9, x + strips[0].right, y)
-    rect(METAL[1], x - 0.75, y - 0.9, x - 0.35, y + 11.5)
-    rect(METAL[1], x - 0.75, y + 11.1, x + strips[1].right, y + 11.5)
-    rect(METAL[1], x + strips[1].left, y + 10.0, x + strips[1].right, y + 11.5)
+    rect(METAL[1], x - 0.75, y - 0.9, x - 0.35, y + height + 1.5)
+    rect(METAL[1], x - 0.75, y + height + 1.1, x + strips[1].right, y + height + 1.5)
+    rect(METAL[1], x + strips[1].left, y + height, x + strips[1].right, y + height + 1.5)
     finger = boxes(cell, POLY)[0]
-    rect(POLY, x + finger.left, y + finger.top - 0.01, x + finger.right, y + 10.75)
-    rect(POLY, x - 0.8, y + 10.45, x + finger.right, y + 10.75)
-    rect(POLY, x - 0.8, y + 10.35, x - 0.3, y + 10.85)
-    rect(CONT, x - 0.63, y + 10.52, x - 0.47, y + 10.68)
+    rect(POLY, x + finger.left, y + finger.top - 0.01, x + finger.right, y + height + 0.75)
+    rect(POLY, x - 0.8, y + height + 0.45, x + finger.right, y + height + 0.75)
+    rect(POLY, x - 0.8, y + height + 0.35, x - 0.3, y + height + 0.85)
+    rect(CONT, x - 0.63, y + height + 0.52, x - 0.47, y + height + 0.68)
     drop("TAIL", x - 0.55, y - 0.7, "top")
     return x + strips[-1].right
 
 
 x = quad_start
 x = dummy(x + 0.8, TOP_BOTTOM) + 1.6
-x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDN", "GP", "TAIL", TOP_BOTTOM)
+x, _, _ = mos("p", HALF_W, 1.5, HALF_NG, x + 0.8, "top", "FOLDN", "GP", "TAIL", TOP_BOTTOM)
 x += 1.6
-x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDP", "GN", "TAIL", TOP_BOTTOM)
+x, _, _ = mos("p", HALF_W, 1.5, HALF_NG, x + 0.8, "top", "FOLDP", "GN", "TAIL", TOP_BOTTOM)
 x += 1.6
 x = dummy(x + 0.8, TOP_BOTTOM)
 x = quad_start + QUAD_SHIFT
 x = dummy(x + 0.8, UPPER) + 1.6
-x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDP", "GN", "TAIL", UPPER)
+x, _, _ = mos("p", HALF_W, 1.5, HALF_NG, x + 0.8, "top", "FOLDP", "GN", "TAIL", UPPER)
 x += 1.6
-x, _, _ = mos("p", 60, 1.5, 6, x + 0.8, "top", "FOLDN", "GP", "TAIL", UPPER)
+x, _, _ = mos("p", HALF_W, 1.5, HALF_NG, x + 0.8, "top", "FOLDN", "GP", "TAIL", UPPER)
 x += 1.6
 x = dummy(x + 0.8, UPPER)
 quad_end = x + 0.6
-quad_top = UPPER + 0.9 + 11.5
+quad_top = UPPER + 0.9 + QUAD_FINGER + 1.5
 tap("ntap1", round(quad_end - quad_start, 2), quad_start, tie_y, "TAIL", "top", quad_start - 0.9)
 quad_tie = quad_top + 1.0
-place("ntap1", {"w": f"{round(quad_end - quad_start, 2)}u", "l": "1u"}, quad_start, quad_tie)
 rect(METAL[1], quad_start - 1.4, tie_y + 0.03, quad_start + 0.3, tie_y + 0.97)
-rect(METAL[1], quad_start - 1.4, quad_tie + 0.03, quad_start + 0.3, quad_tie + 0.97)
-rect(METAL[1], quad_start - 1.4, tie_y + 0.03, quad_start - 1.0, quad_tie + 0.97)
+for y in (middle_tie, quad_tie):
+    tie_above(quad_start, round(quad_end - quad_start, 2), tie_y, y)
 rect(NWELL, quad_start - 1.8, tie_y - 1.0, quad_end + 1.0, quad_tie + 2.0)
 
 # TAIL SOURCE
 x = quad_end + 5.0
 right_start = x
-right, _, high = mos("p", 100, 4, 25, x + 0.8, "top", "TAIL", "IB", "VDDA", TOP_BOTTOM)
-tops.append(high)
+right, _, high = mos("p", 100, 4, 4, x + 0.8, "top", "TAIL", "IB", "VDDA", TOP_BOTTOM)
 right_end = right + 1.0
 tap("ntap1", round(right_end - right_start, 2), right_start, tie_y, "VDDA", "top", right_start - 1.2)
-rect(NWELL, right_start - 1.6, tie_y - 1.0, right_end + 1.0, max(tops) + 0.8)
+right_tie = high + 0.5
+tie_above(right_start, round(right_end - right_start, 2), tie_y, right_tie)
+rect(NWELL, right_start - 1.6, tie_y - 1.0, right_end + 1.0, right_tie + 2.0)
 rect(TGO, left_start - 1.6, tie_y - 1.0, right_end + 1.0, quad_tie + 2.0)
 top_row_top = quad_tie + 2.0
 
