@@ -2,6 +2,7 @@ nelka-sigma whole macro converting a DC input
 
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/steps.inc
 
 * The run starts from zero with both supplies ramping and PD high, as the macro powers up, and takes
 * no operating point. In power-down many nodes are held only by open switches, and the solver does
@@ -25,8 +26,15 @@ vsrcn srcn 0 {0.6-dcin/2}
 
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture_cosim
 
+* RUN TOLERANCE
+* reltol 2e-3 and a 10 ns step limit between edges shorten the run by about a third. In the
+* conversion runs this only holds together with the step control at the phase edges and the
+* comparator (doc/failures.rst, stops at a comparator decision).
+.option reltol=2e-3
+.include $ROOT/benches/latch.inc
+
 * PD release, synchroniser, 64 reset clocks, then 256 bits with a few periods to spare
-.tran 2n {tstop} uic
+.tran 2n {tstop} 0 10n uic
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ nelka-sigma whole macro converting a DC input, sequencer as kit transistors
 
 .include $ROOT/top/nelka_sigma.sp
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/steps.inc
 
 * The conversion deck with the transistor-level sequencer in place of the co-simulated one, for
 * make seq-compare. Keep the two decks in step.
@@ -28,11 +29,21 @@ vsrcn srcn 0 {0.6-dcin/2}
 
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture
 
+* RUN TOLERANCE
+* reltol 2e-3 and a 10 ns step limit between edges shorten the run by about a third. In the
+* conversion runs this only holds together with the step control at the phase edges and the
+* comparator (doc/failures.rst, stops at a comparator decision).
+.option reltol=2e-3
+.include $ROOT/benches/latch.inc
+
 * PD release, synchroniser, 64 reset clocks, then 256 bits with a few periods to spare
-.tran 2n {tstop} uic
+.tran 2n {tstop} 0 10n uic
 
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 once an XSPICE device is present, which adds time points to every
+* analog node. xtrtol keeps the default that the transistor-level runs use.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -89,7 +89,7 @@ cwdb DB 0 20f
 cwdl DL 0 10f
 cwaclk ACLK 0 10f
 
-.tran 0.1n {tstop}
+.tran 0.1n {tstop} 0 0.5n
 
 .control
 set num_threads=1

@@ -141,7 +141,7 @@ xcsense 0 0 cap_cmim w=8.1u l=8.1u
 set num_threads=1
 save i(vib1) v(VCMI) v(VCMO) v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
 + v(xdut.c3tp) v(xdut.c3tn) v(xdut.botp) v(xdut.botn)
-tran 0.1n 3560n
+tran 0.1n 3560n 0 0.5n
 
 * CAPACITORS AT THIS CORNER
 * Read from unit devices of the bench, so that the charge figures follow the capacitor corner.
