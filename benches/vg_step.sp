@@ -141,6 +141,9 @@ xcsense 0 0 cap_cmim w=8.1u l=8.1u
 set num_threads=1
 save i(vib1) v(VCMI) v(VCMO) v(VDDA) v(VGP) v(VGN) v(OUTP) v(OUTN) v(CMS) v(P1) v(P1D) v(P2) v(INP) v(INN) v(SRCP) v(SRCN)
 + v(xdut.c3tp) v(xdut.c3tn) v(xdut.botp) v(xdut.botn)
+* The transient fallback for the operating point takes 10 ns steps, because its default of 100 ns
+* found no point at ss_cold with C3 on the wrong output (the c3_on_outn fault).
+optran 1 1 1 10n 10u 0
 tran 0.1n 3560n 0 0.5n
 
 * CAPACITORS AT THIS CORNER

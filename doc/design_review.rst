@@ -140,9 +140,11 @@ the row says otherwise.
      - The decks use the configuration's gear. The second stop was a NaN in a kit gate driven
        straight by the corner of the ideal clock ramp, and the fixture now drives its kit buffers
        through 1 kOhm (doc/failures.rst). The stopped case converts to the end at 0.00 %FS.
-       Two runs at ss_cold still stop during a latch regeneration 2 to 4 ns after a CLK falling
-       edge, with the solution at NaN for every step and with either solver. They are open in
-       signoff/pending.
+       Two runs at ss_cold then stopped during a latch regeneration 2 to 4 ns after a CLK falling
+       edge, and looser tolerances made runs at tt stop at the comparator decision. The conversion
+       decks post breakpoints at every P1, ACLK and LATCH edge and copy each latch's differential
+       voltage onto a probe capacitor, so the step stays short while a latch decides
+       (doc/failures.rst).
      - Every whole-macro run of CI, at every corner and mismatch sample.
    * - L2
      - A conversion run cost 40 to 44 CPU minutes, and the runs of CI about 540, past the
@@ -150,8 +152,10 @@ the row says otherwise.
      - serious
      - The conversion runs co-simulate the sequencer's gate-level netlist in Icarus through
        d_cosim, with kit cells at transistor level where the logic drives an analog block, and
-       the fixture loads DOUT and DVALID with kit inverter inputs. One run at tt now takes
-       16.9 CPU minutes, still over the 10-minute budget (signoff/pending).
+       the fixture loads DOUT and DVALID with kit inverter inputs. One run at tt then took
+       16.9 CPU minutes. int1 now has few wide fingers (88 extracted MOS instead of 164), and the
+       whole-macro decks run at reltol 2e-3 with a 10 ns step limit between edges, with the step
+       control of L1 in the conversion decks.
      - The README's CPU figures and `make seq-compare`, which compares the two views bit for bit.
    * - L3
      - vg_step, ota1_loop and ota2_loop ran on an ideal 10 uA and fixed VCMI and VCMO at every

@@ -221,5 +221,56 @@ device stamped it. ngspice also does not restore the last accepted solution afte
 step, and the kit's MOS models, which are compiled Verilog-A, take their first Newton point
 from the last iterate rather than from a prediction, so one attempt that ends at NaN leaves
 every smaller step at NaN as well. We read this in ngspice's transient and OSDI load routines
-and have not confirmed it in a build of our own. The decks were left unchanged, and both rows
-stay in signoff/pending.
+and have not confirmed it in a build of our own. Both runs now finish, with the decks of the
+next entry.
+
+Stops at a comparator decision with a looser tolerance
+------------------------------------------------------
+
+To bring a conversion run towards its CPU budget we loosened the tolerances (reltol 2e-3, trtol 10
+through xtrtol, chgtol 1e-13) and raised the step limit between edges from 2 to 10 ns. Nearly
+every such run stopped with "timestep too small", at tt 2.0 to 2.7 ns after a CLK falling edge,
+where P1 falls and LATCH rises, and at ff_hot 2.2 ns after it. Runs with the same options but the
+int1 fingers merged, the MIM series resistance removed or probes added stopped at the same place
+in the clock, each at another clock.
+
+A run that saved every node showed the event. With reltol 2e-3 and trtol 10 one accepted step of
+174 ps took LATCH from 0 to 1.25 V while the comparator's first stage left VDDA, and the next step
+of 120 ps reversed the sign of xp - xn. The step after that converged at no size, because the
+compiled MOS models start each retry from the failed iterate. For a step that starts an edge from
+rest, the gear-2 truncation estimate allows about sqrt(45 trtol reltol) times the step tried, so
+such a step is accepted once trtol times reltol passes about 0.018. The default, 7 times 1e-3,
+rejects it, which is why the runs at tt with the default tolerance finished. chgtol 1e-13 lifts the
+charge floor above every node charge of the comparator and has the same effect. The earlier stop
+at ss_cold had short steps of 14 to 43 ps while the latch regenerated, close to its own time
+constant, where the differential part of the Newton matrix is nearly singular.
+
+What we tried, on copies of run folders and on `signoff sim` runs:
+
+- itl4 from 3 to 6: the same stop at the same time. ngspice raises the transient iteration limit
+  to 100 whatever itl4 says, so each failed attempt runs 100 iterations.
+- The comparator's and the ACLK level shifter's differential voltages copied through ideal
+  sources onto 1 pF, alone: three runs stopped at a decision again. With 100 pF on the shifter's
+  copy, a run stopped at 3.2 us with that source's branch named.
+- Breakpoints posted by an ADC and DAC bridge pair at every P1 and ACLK edge, with reltol 2e-3
+  and the 10 ns limit: both runs at tt stopped (35.2 and 37.7 us), while the run at ss_cold and
+  -0.6 V that had stopped before converted to the end.
+- Both together, with a breakpoint at every LATCH edge added: the four runs at tt and ss_cold at
+  +0.6 and -0.6 V converted to the end at 0.00 %FS, with about 310 time points a clock against
+  376 at the default tolerance.
+
+The conversion decks now take reltol 2e-3 and the 10 ns limit together with the breakpoints
+(benches/steps.inc) and the latch probes (benches/latch.inc). The probes and bridges draw no
+current from the circuit. The wake-up and power-down decks take only the tolerance and the step
+limit, with which all six of their runs finished. vg_step and dac_timing went from a 0.1 ns to a
+0.5 ns step limit, which moved vg_peak by 0.06 mV and dac_margin by 5 ps at tt. The CI run in the README covers every
+corner and mismatch sample with these decks.
+
+No operating point for vg_step under the C3 fault at ss_cold
+------------------------------------------------------------
+
+After int1's fingers were reduced, vg_step at ss_cold with the planted c3_on_outn fault found no
+operating point: gmin and source stepping failed, and so did ngspice's transient fallback with
+its default 100 ns steps. The fault then gave an error instead of a failed vg_peak, and the CI
+run counted it as not caught. vg_step now runs that fallback with 10 ns steps. The faulted run
+then reads 416 mV at ss_cold, and the runs without the fault give the same figures as before.

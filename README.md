@@ -30,7 +30,7 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone on 2026-12-23 and 24 (`signoff run` on
+The figures below come from one run of .ci/run on a clean clone on 2026-12-24 (`signoff run` on
 signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise. int1 is drawn, and
 every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
 schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
@@ -40,89 +40,82 @@ not met or not built.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / run stopped at 39.07 us | 0.00 / 0.00 | not met: one run stops |
+| 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | the same at tt, dc_mean_tt (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | | | met |
 | the same over 3 mismatch samples at tt, dc_mean_mismatch (at most 2 %FS) | extracted int1 | 0.00 in all six runs | | | met |
-| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 265.6 / 265.7 | | | met |
-| power-down current at 125 C, powerdown_current (at most 2 uA) | schematic | 0.348 | 0.124 | 1.424 | met |
-| power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | schematic | 0.032 | 0.023 | 0.062 | met |
-| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | 12.94 | run stopped at 23.44 us | 12.94 | not met: a run stops |
-| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.3 | 32.6 | 50.3 | met |
+| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 266.6 / 266.5 | | | met |
+| power-down current at 125 C, powerdown_current (at most 2 uA) | schematic | 0.357 | 0.118 | 1.435 | met |
+| power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | schematic | 0.032 | 0.023 | 0.061 | met |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | 12.94 | 12.94 | 13.72 | met |
+| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.3 | 31.6 | 51.2 | met |
 | first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 11.9 | 12.0 | 12.1 | missed, gates nothing |
-| first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.0 | 75.6 | 78.8 | met |
-| first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.6 | 93.1 | 92.0 | met |
-| first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.3 | 91.3 | 91.2 | met |
+| first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
+| first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.5 | 93.1 | 92.0 | met |
+| first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.3 | 91.2 | 91.2 | met |
 | second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
 | second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 90.8 | 90.8 | 90.9 | met |
 | bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | schematic | 4.18 | 4.94 | 3.51 | met |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.23 | 2.53 | 2.09 | met |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.20 | 2.50 | 2.05 | met |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
 supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
 and PD buffers. The co-simulated sequencer draws nothing in it. The logic's current while it
 counts is idd_logic_ua of the wake-up bench, the whole VDDL supply during the 64 reset clocks with
-the transistor-level sequencer and the fixture's buffers (2.40 uA at tt and 2.06 uA at ss_cold in
-`signoff sim` runs before this landing's last changes). ota1_loop and ota2_loop print loop unity-gain
+the transistor-level sequencer and the fixture's buffers (2.36 uA at tt, 2.05 uA at ss_cold and 4.46 uA at
+ff_hot in the CI run). ota1_loop and ota2_loop print loop unity-gain
 frequencies of 8.6 to 10.5 MHz and 11.3 to 14.9 MHz over the corners.
 
 int1 passes DRC with no violation and LVS with 181 devices and 27 ports matched, and its
-extraction holds 3589 fF of wiring (signoff/int1.toml). It measures 347 by 311 um
-(107,283 um2). The planted faults tests/faults/c3_on_outn.patch and
+extraction holds 3488 fF of wiring (signoff/int1.toml). It measures 294 by 352 um
+(103,700 um2). Its large devices have few wide fingers, so the extracted netlist holds 88 MOS,
+one a finger. The planted faults tests/faults/c3_on_outn.patch and
 tests/faults/int1_c3_on_c1.patch are both caught in the same run.
 
 ![int1 layout](doc/int1_layout.png)
 
 ### Run time
 
-The CI run took 1 h 9 min 47 s on 8 cores and 435 CPU minutes (26,096 s, /usr/bin/time around
-.ci/run). That is past the 180 CPU minutes that keep a 2-core machine inside CI's 120 minutes, so
-the budget stands in signoff/pending. That run ended SIGNOFF FAIL, because dac_timing stopped at tt
-and the stopped dc_mean and wakeup runs were not yet on the pending list. Both were then listed,
-and the dac_timing deck was mended. The second CI run below covers both changes.
+The CI run on a clean clone of commit ca09fbc (2026-12-24, /usr/bin/time around .ci/run) took
+1 h 25 min on 8 cores and 628 CPU minutes (37,695 s), with eight simulations at a time. It ended
+with int1 SIGNOFF PASS and nelka_sigma SIGNOFF FAIL, because under the planted c3_on_outn fault
+the vg_step run at ss_cold found no operating point, so the fault gave an error rather than a
+failed vg_peak. vg_step now lets the operating point's transient fallback take 10 ns steps. With
+that deck, `signoff sim` of vg_step on a patched copy reads vg_peak of 392, 416 and 359 mV at tt,
+ss_cold and ff_hot (limit 80 mV), and vg_step without the fault gives the figures above to the
+last digit. The whole of CI was not run again
+after that change.
+
+Every whole-macro run of that CI run finished: 12 conversions, 3 wake-ups and 3 power-down runs.
+The conversion decks take about 310 time points a clock at every corner, against 376 at the
+default tolerance before, and int1 contributes 88 extracted MOS instead of 164.
 
 | run | CPU time | note |
 |---|---|---|
-| one conversion at tt, sequencer co-simulated | 16.9 min | `make seq-compare`, run alone, 376 time points a clock; the budget is 10 min and is not met |
-| one conversion at tt, sequencer as kit transistors | about 38 min | the same target |
+| one conversion at tt, step control and reltol 2e-3 | about 39 min | with 8 to 10 other runs on the machine, which inflates CPU time about threefold |
+| two conversions at tt side by side on 2 cores | see below | `taskset -c 6,7`, the load of a 2-core machine |
+| one conversion at tt, default tolerance, before these changes | 16.9 min | run alone |
 | first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
-| one wake-up run (about 200 clocks, sequencer as kit transistors) | about 30 min | CI run, wall time of the run with 8 runs at once, where a conversion at tt also took 29 min |
+
+The sum of CPU time on 8 busy cores overstates what a 2-core machine needs, because the runs
+share memory bandwidth. CI's budget on 2 cores (180 CPU minutes, 120 minutes of wall time) is
+therefore not shown met, and cpu_budget stays in signoff/pending.
 
 The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
-before the source impedance went into the fixture). Both give 192 ones in 256 bits and the same
-first-bit time, but 28 bits differ, at positions 61 to 98 and 201 to 218, where the idle pattern
-of the half-scale input shifts phase locally. The cause is not established.
+before the source impedance went into the fixture, and not repeated with the present decks).
+Both gave 192 ones in 256 bits and the same first-bit time, but 28 bits differed, at positions
+61 to 98 and 201 to 218, where the idle pattern of the half-scale input shifts phase locally.
 
-We also measured where a conversion run's time goes, on copies of the sign-off deck at tt and
-+0.6 V (schematic blocks with the extracted int1), with 5 to 13 other runs on the machine, so
-runs are compared by time points and iterations. Over the first 40 clocks, device evaluation
-takes 81 % of the time and the matrix 15 %, which is why KLU gains little. The extracted int1
-holds 164 of the 422 MOS, because each finger is its own transistor, and 171 of the 263 MIM
-units. Two thirds of the time points fall within 2 ns after an edge of CLK, ACLK, P1, P2 or
-LATCH.
+The tolerance study at tt and +0.6 V (before the int1 fingers were reduced) found that device
+evaluation takes 81 % of a run and the matrix 15 %. A tight run (reltol 1e-4) and the default run
+gave the same 0.00 %FS but differed in 52 of the 256 bits, and reltol 2e-3 differed from the
+tight run in 74, all from bit 36 on, because the half-scale input switches between idle patterns
+with the same mean. So no tolerance, the default included, reproduces the tight run's bits at
+this input. The mean, which the rows judge, is the same in all three. Looser tolerances without
+the step control stopped at comparator decisions (doc/failures.rst).
 
-| change, first 40 clocks | time points tried | iterations |
-|---|---|---|
-| none | 20,063 | 69,886 |
-| reltol 2e-3 | 15,236 | 53,677 |
-| chgtol 1e-13 | 13,593 | 55,416 |
-| trtol 10 | 17,788 | 62,729 |
-| abstol 1e-10, vntol 1e-5, rshunt 1e12 or maxord 2 | within 0.1 % of none | within 2 % of none |
-| int1 fingers and MIM units merged | 20,242 | 70,436, at 19 % less CPU |
-
-No tolerance qualifies yet. A tight run (reltol 1e-4) and the default run give the same 0.00 %FS
-but differ in 52 of the 256 bits, because the half-scale input switches between idle patterns
-with the same mean, so the bit test cannot tell a tolerance apart at this input. Of the full
-runs with a looser tolerance or the merged int1, only reltol 2e-3 alone reached the end (24 %
-less CPU). The six others stopped 1.8 to 2.6 ns after a CLK falling edge, the same failure that
-keeps dc_mean and wakeup open (doc/failures.rst). Merging the int1 fingers together with reltol
-2e-3 came to about 9.3 CPU minutes on the probe, so that is the route to the budget once the
-stop is mended.
-
-A second CI run on a clean clone, on 2026-12-23 and 24 with the ota1_loop and crossing changes,
-ended with exit status 0 after 2 h 17 min on 8 cores and 868 CPU minutes (52,055 s), the signoff
-run of nelka_sigma ending SIGNOFF OPEN on the pending list. The machine was shared with other
-runs for its first hour, and under that load one conversion took about 50 CPU minutes.
+doc/crossings.rst is from the `make crossings` run of 2026-12-23, before int1's fingers were
+reduced and the step limits of vg_step and dac_timing were raised, and was not run again.
 
 Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
 the machine's load.
