@@ -93,13 +93,13 @@ default tolerance before, and int1 contributes 88 extracted MOS instead of 164.
 | run | CPU time | note |
 |---|---|---|
 | one conversion at tt, step control and reltol 2e-3 | about 39 min | with 8 to 10 other runs on the machine, which inflates CPU time about threefold |
-| two conversions at tt side by side on 2 cores | see below | `taskset -c 6,7`, the load of a 2-core machine |
+| two conversions at tt side by side on 2 cores | 35.4 min each | `taskset -c 6,7`, 36 min of wall time; other runs shared the machine for the first 25 min; same bits and figures as CI |
 | one conversion at tt, default tolerance, before these changes | 16.9 min | run alone |
 | first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
 
-The sum of CPU time on 8 busy cores overstates what a 2-core machine needs, because the runs
-share memory bandwidth. CI's budget on 2 cores (180 CPU minutes, 120 minutes of wall time) is
-therefore not shown met, and cpu_budget stays in signoff/pending.
+At about 35 CPU minutes a conversion, the 15 whole-macro runs alone need some 260 minutes of
+wall time on 2 cores, so CI's budget (180 CPU minutes, 120 minutes on a 2-core machine) is not
+met, and neither is the 10-minute budget of one conversion. cpu_budget stays in signoff/pending.
 
 The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
 before the source impedance went into the fixture, and not repeated with the present decks).
