@@ -26,11 +26,7 @@ vsrcn srcn 0 {0.6-dcin/2}
 
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture_cosim
 
-* RUN TOLERANCE
-* reltol 2e-3 and a 10 ns step limit between edges shorten the run by about a third. In the
-* conversion runs this only holds together with the step control at the phase edges and the
-* comparator (doc/failures.rst, stops at a comparator decision).
-.option reltol=2e-3
+.include $ROOT/benches/tolerance.inc
 .include $ROOT/benches/latch.inc
 
 * PD release, synchroniser, 64 reset clocks, then 256 bits with a few periods to spare

@@ -32,11 +32,7 @@ vsrcn srcn 0 0.6
 xdrive vdrv 0 clkin pdin srcp srcn clk pd inp inn vref dout dvalid nelka_drive
 xdut vdda vddl 0 inp inn vref clk pd dout dvalid nelka_sigma
 
-* RUN TOLERANCE
-* reltol 2e-3 and a 10 ns step limit between edges shorten the run by about a third. In the
-* conversion runs this only holds together with the step control at the phase edges and the
-* comparator (doc/failures.rst, stops at a comparator decision).
-.option reltol=2e-3
+.include $ROOT/benches/tolerance.inc
 
 * The currents are averaged over the last 10 whole periods of 24
 .tran 1n {tstop} 0 10n uic
