@@ -89,7 +89,9 @@ cwdb DB 0 20f
 cwdl DL 0 10f
 cwaclk ACLK 0 10f
 
-.tran 0.1n {tstop} 0 0.5n
+* A 0.1 ns step limit: with 0.5 ns the run at ss with bcs passives stopped 2.9 ns after an ACLK
+* falling edge, as the comparator decided (doc/failures.rst).
+.tran 0.1n {tstop} 0 0.1n
 
 .control
 set num_threads=1

@@ -200,7 +200,8 @@ the row says otherwise.
      - minor
      - dac_timing times D and DB against the start of the P2D rise with 0.85 mV at the
        comparator, of both signs, with the macro's loads.
-     - dac_timing at every corner (project row dac_timing).
+     - dac_timing at every corner (project row dac_timing), and at the four crossings of
+       `make crossings`, where a stop with a 0.5 ns step limit sent it back to 0.1 ns.
    * - L10
      - vg_step's C4 stand-in was 0.7 pF a side against int2's 0.4 pF, and its bit moved 2.5 ns
        after ACLK fell.

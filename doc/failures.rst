@@ -274,3 +274,40 @@ operating point: gmin and source stepping failed, and so did ngspice's transient
 its default 100 ns steps. The fault then gave an error instead of a failed vg_peak, and the CI
 run counted it as not caught. vg_step now runs that fallback with 10 ns steps. The faulted run
 then reads 416 mV at ss_cold, and the runs without the fault give the same figures as before.
+
+dac_timing stops at the comparator decision with a 0.5 ns step limit
+--------------------------------------------------------------------
+
+The `make crossings` run of 2026-12-24 stopped dac_timing at the crossing of ss transistors with
+bcs passives (3.3 V, 27 C): "timestep too small" at 1.08712 us, 2.9 ns after the ACLK falling edge
+of clock 5, as the comparator decided. It is the same stop as the conversion decks met with their
+looser tolerance (above). A copy of that run folder stopped at the same time with the 0.5 ns step
+limit and finished with 0.1 ns. The bench went back to the 0.1 ns limit that it had before, and
+the crossings were run again with it (doc/crossings.rst). The three CI corners had finished with
+0.5 ns, so their figures move by a few picoseconds (README).
+
+vg_peak over its limit at ff transistors with wcs passives
+----------------------------------------------------------
+
+The same `make crossings` run read vg_step's peak_mv at 81.53 mV at ff transistors with wcs
+resistors and capacitors (3.3 V, 27 C), against 80 mV, on the schematic of int1. The run of
+2026-12-23 had read 75.3 mV there, before int1's large devices got few wide fingers. A copy of the
+run folder with a 0.1 ns step limit read 80.87 mV, so the step limit is not the cause. The worst
+window is a full-scale step (window 10): VGN rises 80.9 mV within 0.1 ns of the P2 rising edge.
+Every window shows a common-mode rise of 41 to 45 mV on both summing nodes at that edge, and the
+full-scale step adds the difference between the C1 and C3 charge paths, which is largest with
+fast switches and high-valued poly resistors. Attempts on copies of that run folder, each a change to int1's schematic alone
+(peak_mv, 0.5 ns step limit as in the deck):
+
+- int1 as it was before the finger change: 75.91 mV.
+- output cascodes with 2 fingers: 82.04 mV; with the C3 switch PMOS on 2 fingers as well: 82.20;
+  with the DAC switches too: 82.28.
+- input pair with 12 fingers: 81.13; with 8: 81.40.
+- tail source with 25 fingers: 79.72.
+- folding sinks and CMFB devices with 5 fingers: 77.85.
+- tail capacitor of 3, 4 and 6 pF instead of 2: 79.71, 78.71 and 77.66.
+
+None of these goes at the cause, the common-mode kick at the P2 edge, and each would change the
+drawn int1 and the trajectory of every whole-macro run. The case stays open in signoff/pending
+(crossing_vg_peak) with its figure. The three sign-off corners meet the row with the extracted
+int1 (README).
