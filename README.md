@@ -55,7 +55,7 @@ not met or not built.
 | second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
 | second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 90.8 | 90.8 | 90.9 | met |
 | bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | schematic | 4.18 | 4.94 | 3.51 | met |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.20 | 2.50 | 2.05 | met |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.20 | 2.50 | 2.05 | met (0.5 ns step limit; see below) |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
@@ -83,8 +83,8 @@ the vg_step run at ss_cold found no operating point, so the fault gave an error 
 failed vg_peak. vg_step now lets the operating point's transient fallback take 10 ns steps. With
 that deck, `signoff sim` of vg_step on a patched copy reads vg_peak of 392, 416 and 359 mV at tt,
 ss_cold and ff_hot (limit 80 mV), and vg_step without the fault gives the figures above to the
-last digit. The whole of CI was not run again
-after that change.
+last digit. The whole of CI was not run again after that change, nor after dac_timing went back
+to a 0.1 ns step limit (commit cb1c7d1).
 
 Every whole-macro run of that CI run finished: 12 conversions, 3 wake-ups and 3 power-down runs.
 The conversion decks take about 310 time points a clock at every corner, against 376 at the
@@ -92,19 +92,35 @@ default tolerance before, and int1 contributes 88 extracted MOS instead of 164.
 
 | run | CPU time | note |
 |---|---|---|
-| one conversion at tt, step control and reltol 2e-3 | about 39 min | with 8 to 10 other runs on the machine, which inflates CPU time about threefold |
+| one conversion at tt, step control and reltol 2e-3 | about 39 min | with 8 to 10 other runs on the machine; run alone it took about as long (two rows down) |
 | two conversions at tt side by side on 2 cores | 35.4 min each | `taskset -c 6,7`, 36 min of wall time; other runs shared the machine for the first 25 min; same bits and figures as CI |
+| one conversion at tt, present decks, 2026-12-24 | 37.2 min | run alone for its first 15 min, then beside up to five short runs; 312 time points a clock, 37 min of wall time, 119 MB |
 | one conversion at tt, default tolerance, before these changes | 16.9 min | run alone |
 | first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
 
-At about 35 CPU minutes a conversion, the 15 whole-macro runs alone need some 260 minutes of
+At about 37 CPU minutes a conversion, the 15 whole-macro runs alone need some 270 minutes of
 wall time on 2 cores, so CI's budget (180 CPU minutes, 120 minutes on a 2-core machine) is not
-met, and neither is the 10-minute budget of one conversion. cpu_budget stays in signoff/pending.
+met, and neither is the 10-minute budget of one conversion. Why the 16.9-minute run of the
+earlier decks cost less than half as much with more time points a clock was not found. cpu_budget
+stays in signoff/pending.
 
-The two views of the sequencer were compared bit for bit at tt and +0.6 V (`make seq-compare`,
-before the source impedance went into the fixture, and not repeated with the present decks).
-Both gave 192 ones in 256 bits and the same first-bit time, but 28 bits differed, at positions
-61 to 98 and 201 to 218, where the idle pattern of the half-scale input shifts phase locally.
+Where the time goes, from copies of the CI run folder at tt and +0.6 V cut to the first 8 us
+(2026-12-24): 48,007 Newton iterations for 12,334 time points, of which 2,678 were rejected, at
+4.5 ms an iteration, 80 % of it loading the matrix. `perf record` over the first 4 us put 45 % of
+the samples in the PSP model's evaluation and another 15 % in its Jacobian and the maths library
+it calls, for the 346 MOS of the deck. The attempts so far: the co-simulated sequencer (the first
+40 clocks from 305 to 112 CPU seconds), int1 with few wide fingers (164 extracted MOS to 88),
+reltol 2e-3 with the step control (376 time points a clock to 312), KLU (120 against 115 s), and
+abstol 1e-10 with vntol 10 uV, which took 7 % fewer iterations over the 8 us and no less CPU time
+(215 against 214 s), so it was not kept.
+
+The two views of the sequencer were compared bit for bit at tt and +0.6 V with the present
+decks on 2026-12-24: the co-simulated run is the one alone above, the transistor-level run was
+`signoff sim` of conversion_gates, and scripts/seq_compare.py compared them, as `make seq-compare`
+does. Both gave 192 ones in 256 bits (0.00 %FS) and the same first-bit time (15.0393 us), but 80
+bits differed, from bit 29 on, where the idle pattern of the half-scale input shifts phase; the
+tolerance study below found the same with one view. The transistor-level view took 74.7 CPU
+minutes (1 h 15 min of wall time) against 37.2 for the co-simulated one.
 
 The tolerance study at tt and +0.6 V (before the int1 fingers were reduced) found that device
 evaluation takes 81 % of a run and the matrix 15 %. A tight run (reltol 1e-4) and the default run
@@ -114,8 +130,15 @@ with the same mean. So no tolerance, the default included, reproduces the tight 
 this input. The mean, which the rows judge, is the same in all three. Looser tolerances without
 the step control stopped at comparator decisions (doc/failures.rst).
 
-doc/crossings.rst is from the `make crossings` run of 2026-12-23, before int1's fingers were
-reduced and the step limits of vg_step and dac_timing were raised, and was not run again.
+doc/crossings.rst is from the `make crossings` run of 2026-12-24 with the present decks (17 CPU
+minutes, 7 min of wall time, 3 runs at a time). A first pass stopped dac_timing at ss transistors
+with bcs passives with the 0.5 ns step limit; the bench went back to 0.1 ns and every run then
+finished (doc/failures.rst). vg_step's peak_mv misses its 80 mV at ff transistors with wcs
+passives (81.53 mV, schematic of int1), 75.3 mV before int1's fingers were reduced. That case
+is open in signoff/pending (crossing_vg_peak), with the attempts tried on copies of the run in
+doc/failures.rst. dac_timing's figures in the table come from the CI run with the 0.5 ns limit;
+with 0.1 ns, `signoff sim` at tt gives 2.199 ns. The whole of CI was not run again with that deck
+(below).
 
 Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
 the machine's load.
