@@ -284,7 +284,8 @@ of clock 5, as the comparator decided. It is the same stop as the conversion dec
 looser tolerance (above). A copy of that run folder stopped at the same time with the 0.5 ns step
 limit and finished with 0.1 ns. The bench went back to the 0.1 ns limit that it had before, and
 the crossings were run again with it (doc/crossings.rst). The three CI corners had finished with
-0.5 ns, so their figures move by a few picoseconds (README).
+0.5 ns; at tt the figure moved from 2.20 to 2.199 ns, and ss_cold and ff_hot were not run again
+outside CI (README).
 
 vg_peak over its limit at ff transistors with wcs passives
 ----------------------------------------------------------
@@ -295,8 +296,9 @@ resistors and capacitors (3.3 V, 27 C), against 80 mV, on the schematic of int1.
 run folder with a 0.1 ns step limit read 80.87 mV, so the step limit is not the cause. The worst
 window is a full-scale step (window 10): VGN rises 80.9 mV within 0.1 ns of the P2 rising edge.
 Every window shows a common-mode rise of 41 to 45 mV on both summing nodes at that edge, and the
-full-scale step adds the difference between the C1 and C3 charge paths, which is largest with
-fast switches and high-valued poly resistors. Attempts on copies of that run folder, each a change to int1's schematic alone
+full-scale step adds a differential part, taken here to be the difference between the C1 and C3
+charge paths, which fast switches and high-valued poly resistors would widen; that reading was not
+tested on its own. Attempts on copies of that run folder, each a change to int1's schematic alone
 (peak_mv, 0.5 ns step limit as in the deck):
 
 - int1 as it was before the finger change: 75.91 mV.
