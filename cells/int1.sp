@@ -100,17 +100,16 @@ xton   C3SN P2  OUTN VSS  sg13_hv_nmos w=4u l=0.45u ng=1
 xtonb  C3SN P2B OUTN VDDA sg13_hv_pmos w=8u l=0.4u ng=1
 
 * RESET
-* Both sides are tied to the reference levels, which shorts them and keeps the common modes in place.
-* CMS is parked on VBN so the sense capacitors leave reset charged to VCMO - VBN.
+* OUTP is shorted to OUTN and the CMFB keeps running on the clock phases, so the output common mode
+* stays at VCMO without drawing on it. The summing nodes are shorted and held at VCMI, which carries no
+* DC current while the input common mode is VREF/2. Left to the C1 charge alone, the first summing
+* node took about 11 clocks a time constant and was still 5 mV off when RST fell.
 xrin   RSTB RST VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xrip   RSTB RST VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
-xrvp   VGP  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-xrvn   VGN  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-xrop   OUTP RST  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
-xropb  OUTP RSTB VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xron   OUTN RST  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
-xronb  OUTN RSTB VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xrcm   CMS  RST  VBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrvg   VGP  RST VGN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrvcm  VGN  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrout  OUTP RST  OUTN VSS  sg13_hv_nmos w=2u l=0.45u ng=1
+xroutb OUTP RSTB OUTN VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 
 * C1, 5 UNITS A SIDE
 xc1p1  C1TP BOTP cap_cmim w=11.5u l=11.5u

@@ -78,17 +78,14 @@ cwoutp OUTP VSS 20f
 cwoutn OUTN VSS 20f
 
 * RESET
-* Both sides are tied to the reference levels, which shorts them and keeps the common modes in place.
-* CMS is parked on VBN so the sense capacitors leave reset charged to VCMO - VBN.
+* As in int1, OUTP is shorted to OUTN with the CMFB running, and the summing nodes are shorted and
+* held at VCMI.
 xrin   RSTB RST VSS  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
 xrip   RSTB RST VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1
-xrvp   VGP  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-xrvn   VGN  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
-xrop   OUTP RST  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
-xropb  OUTP RSTB VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xron   OUTN RST  VCMO VSS  sg13_hv_nmos w=2u l=0.45u ng=1
-xronb  OUTN RSTB VCMO VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xrcm   CMS  RST  VBN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrvg   VGP  RST VGN  VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrvcm  VGN  RST VCMI VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xrout  OUTP RST  OUTN VSS  sg13_hv_nmos w=2u l=0.45u ng=1
+xroutb OUTP RSTB OUTN VDDA sg13_hv_pmos w=4u l=0.4u ng=1
 
 * C4, 2 UNITS A SIDE
 * The 0.2 pF unit is the one int1 uses, so k2 is a ratio of whole units and both arrays share one cell.

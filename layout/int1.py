@@ -206,11 +206,9 @@ bottom_n = [
     ("n", 4, 0.45, 1, "C3SP", "P2", "OUTP"),        # xtop
     ("n", 4, 0.45, 1, "C3SN", "P2", "OUTN"),        # xton
     ("n", 1, 0.45, 1, "RSTB", "RST", "VSS"),        # xrin
-    ("n", 1, 0.45, 1, "VGP", "RST", "VCMI"),        # xrvp
-    ("n", 1, 0.45, 1, "VGN", "RST", "VCMI"),        # xrvn
-    ("n", 2, 0.45, 1, "OUTP", "RST", "VCMO"),       # xrop
-    ("n", 2, 0.45, 1, "OUTN", "RST", "VCMO"),       # xron
-    ("n", 1, 0.45, 1, "CMS", "RST", "VBN"),         # xrcm
+    ("n", 1, 0.45, 1, "VGP", "RST", "VGN"),         # xrvg
+    ("n", 1, 0.45, 1, "VGN", "RST", "VCMI"),        # xrvcm
+    ("n", 2, 0.45, 1, "OUTP", "RST", "OUTN"),       # xrout
 ]
 n_start = x
 for model, w, l, ng, d, g, s in bottom_n:
@@ -249,8 +247,7 @@ bottom_p = [
     ("p", 8, 0.4, 1, "C3SP", "P2B", "OUTP"),        # xtopb
     ("p", 8, 0.4, 1, "C3SN", "P2B", "OUTN"),        # xtonb
     ("p", 2, 0.4, 1, "RSTB", "RST", "VDDA"),        # xrip
-    ("p", 4, 0.4, 1, "OUTP", "RSTB", "VCMO"),       # xropb
-    ("p", 4, 0.4, 1, "OUTN", "RSTB", "VCMO"),       # xronb
+    ("p", 4, 0.4, 1, "OUTP", "RSTB", "OUTN"),       # xroutb
 ]
 plows = []
 for model, w, l, ng, d, g, s in bottom_p:
