@@ -25,8 +25,13 @@ xi1n  xb1 x1 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xi1p  xb1 x1 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xs1n  s1 xb1 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xs1p  s1 xb1 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
-xo1n  P1 xb1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
-xo1p  P1 xb1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xo1n  P1 m1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
+xo1p  P1 m1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+* The always-on pass gates ahead of the P1 and P1D drivers stand in for the inverters ahead of
+* P1B and P1DB, so each phase and its complement switch together (likewise in phase 2). The n widths
+* differ from pair to pair because they balance each pair's own line loads in the macro.
+xm1n  xb1 VDDA m1 VSS  sg13_hv_nmos w=1.1u l=0.45u ng=1
+xm1p  xb1 VSS  m1 VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xo1bn P1B s1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
 xo1bp P1B s1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
 xd1an d1 xb1 VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1     ; long gates and xcd1 set the P1 to P1D delay
@@ -35,8 +40,10 @@ xd1bn xd1 d1 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xd1bp xd1 d1 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xt1n  sd1 xd1 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xt1p  sd1 xd1 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
-xo1dn P1D xd1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
-xo1dp P1D xd1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xo1dn P1D md1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
+xo1dp P1D md1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xmd1n xd1 VDDA md1 VSS  sg13_hv_nmos w=1u l=0.45u ng=1
+xmd1p xd1 VSS  md1 VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xo1en P1DB sd1 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
 xo1ep P1DB sd1 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
 xcd1  d1 VSS cap_cmim w=5.5u l=5.5u
@@ -53,8 +60,10 @@ xi2n  xb2 x2 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xi2p  xb2 x2 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xs2n  s2 xb2 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xs2p  s2 xb2 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
-xo2n  P2 xb2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
-xo2p  P2 xb2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xo2n  P2 m2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
+xo2p  P2 m2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xm2n  xb2 VDDA m2 VSS  sg13_hv_nmos w=0.9u l=0.45u ng=1
+xm2p  xb2 VSS  m2 VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xo2bn P2B s2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
 xo2bp P2B s2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
 xd2an d2 xb2 VSS  VSS  sg13_hv_nmos w=0.5u l=1u ng=1
@@ -63,8 +72,10 @@ xd2bn xd2 d2 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xd2bp xd2 d2 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xt2n  sd2 xd2 VSS  VSS  sg13_hv_nmos w=2u l=0.45u ng=1
 xt2p  sd2 xd2 VDDA VDDA sg13_hv_pmos w=5u l=0.4u ng=1
-xo2dn P2D xd2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
-xo2dp P2D xd2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xo2dn P2D md2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
+xo2dp P2D md2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
+xmd2n xd2 VDDA md2 VSS  sg13_hv_nmos w=0.75u l=0.45u ng=1
+xmd2p xd2 VSS  md2 VDDA sg13_hv_pmos w=5u l=0.4u ng=1
 xo2en P2DB sd2 VSS  VSS  sg13_hv_nmos w=8u l=0.45u ng=2
 xo2ep P2DB sd2 VDDA VDDA sg13_hv_pmos w=20u l=0.4u ng=4
 xcd2  d2 VSS cap_cmim w=5.5u l=5.5u
@@ -72,12 +83,14 @@ cw2a  xb2 VSS 10f
 cw2c  xd2 VSS 10f
 
 * LATCH
-* Keyed to the shifted ACLK so that it falls several ns before P1 rises. It is held low while BIAS_EN
-* is low, so the comparator rests precharged in power-down instead of in evaluation with open inputs.
+* Keyed to the shifted ACLK so that it falls several ns before P1 rises. It is held low while RST is
+* high, which covers power-down too, so the comparator rests precharged until the loop runs. Released
+* with BIAS_EN instead, it evaluated SP = SN while ACLK was still stopped, and the simulator stopped in
+* that balanced regeneration.
 xln1  LATCH P1  VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xln2  LATCH a   VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xln3  LATCH enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xlp0  nl0   enb VDDA VDDA sg13_hv_pmos w=12u l=0.4u ng=2      ; wider, three in series set the LATCH rise
+xln3  LATCH RST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlp0  nl0   RST VDDA VDDA sg13_hv_pmos w=12u l=0.4u ng=2      ; wider, three in series set the LATCH rise
 xlp1  nl    a   nl0  VDDA sg13_hv_pmos w=12u l=0.4u ng=2
 xlp2  LATCH P1  nl   VDDA sg13_hv_pmos w=12u l=0.4u ng=2
 
