@@ -1,37 +1,55 @@
-bias_start: bias settling after BIAS_EN and after a VDDA ramp, into the integrators' own bias devices
+bias_start: bias settling after BIAS_EN and after a VDDA ramp, into the integrators and the sum in reset
 .include ../cells/bias.sp
+.include ../cells/int1.sp
+.include ../cells/int2.sp
+.include ../cells/qsum.sp
+
+* RESET LOADS
+* The integrators and the sum are connected as in the macro and held in reset with their phases running,
+* because the CMFB and the switched capacitors load the references only with the clock on. The phases are
+* ideal levels scaled to VDDA with clkgen's 3 ns gap and 1.5 ns delays, and the clock starts at tclk.
+* Before tclk they rest as in power-down, with P2 and P2D high.
+.subckt reset_loads VDDA IB1 IB2 VCMI VCMO VCMC tclk=0
+.param tper=195.3125n
+vu1  u1  0 pulse(0 1 {tclk+3n} 0.3n 0.3n {tper/2-3.3n} {tper})
+vu1d u1d 0 pulse(0 1 {tclk+4.5n} 0.3n 0.3n {tper/2-3.3n} {tper})
+vu2  u2  0 pulse(0 1 {tclk} 0.3n 0.3n {tper/2+2.7n} {tper})
+vu2d u2d 0 pulse(0 1 {tclk+1.5n} 0.3n 0.3n {tper/2+2.7n} {tper})
+vud  ud  0 pulse(0 1 {tclk+tper/2+1n} 0.3n 0.3n {tper-0.3n} {2*tper})
+bp1   P1   0 v=v(VDDA)*v(u1)
+bp1b  P1B  0 v=v(VDDA)*(1 - v(u1))
+bp1d  P1D  0 v=v(VDDA)*v(u1d)
+bp1db P1DB 0 v=v(VDDA)*(1 - v(u1d))
+bp2   P2   0 v=v(VDDA)*(1 - v(u2))
+bp2b  P2B  0 v=v(VDDA)*v(u2)
+bp2d  P2D  0 v=v(VDDA)*(1 - v(u2d))
+bp2db P2DB 0 v=v(VDDA)*v(u2d)
+bd    D    0 v=v(VDDA)*v(ud)
+bdb   DB   0 v=v(VDDA)*(1 - v(ud))
+brst  RST  0 v=v(VDDA)
+vin   INC  0 0.6
+rinp  INC  INP 1k
+rinn  INC  INN 1k
+vref  REFSRC 0 1.2
+rref  REFSRC VREF 20
+cref  VREF 0 100p
+xint1 INP INN VREF W1N W1P VG1P VG1N VG1P VG1N CM1 CM1 D DB P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB1 VCMI VCMO VDDA 0 int1
+xint2 W1P W1N W2N W2P VG2P VG2N VG2P VG2N CM2 CM2 P1 P1B P1D P1DB P2 P2B P2D P2DB RST IB2 VCMI VCMO VDDA 0 int2
+xsum  INP INN W1P W1N W2P W2N SP SN P1 P1B P1D P1DB P2 P2B P2D P2DB VCMI VCMO VCMC VDDA 0 qsum
+cww1p W1P 0 20f
+cww1n W1N 0 20f
+cww2p W2P 0 20f
+cww2n W2N 0 20f
+.ends reset_loads
 
 * CASE A, BIAS_EN STEP
-vdda_a VDDA_A 0 {vdd}
+* The clock starts with BIAS_EN, as the sequencer opens the gated clock on the same edge.
+vdda_a VDDA_A 0 pwl(0 0 1u {vdd})
 ven_a  en_src 0 pwl(0 0 2u 0 2.001u {vdd})
 ren_a  en_src EN_A 5k
 xa     EN_A IB1_A IB2_A VCMI_A VCMO_A VCMC_A VDDA_A 0 bias
 vm_a   nd1_a IB1_A 0
-etail_a TAIL_A 0 value={v(VDDA_A) - 1.5}
-etop_a  TOP_A  0 value={v(VDDA_A) - 0.4}
-
-* int1 bias, tail and top sources on IB1
-xa1bp    nd1_a nd1_a  VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=1
-xa1bpn   VBN1_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=1
-xa1bpnc  VBNC1_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=1
-xa1bn    VBN1_A VBN1_A 0 0 sg13_hv_nmos w=4u l=4u ng=1
-xa1bnc   VBNC1_A VBNC1_A 0 0 sg13_hv_nmos w=0.5u l=3u ng=1
-xa1cbn   VBN1_A 0 cap_cmim w=26u l=26u
-xa1tail  TAIL_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=100u l=4u ng=4
-xa1topp  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=2
-xa1topn  TOP_A nd1_a VDDA_A VDDA_A sg13_hv_pmos w=50u l=4u ng=2
-
-* int2 bias, tail and top sources on IB2
-xa2bp    IB2_A IB2_A  VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=4
-xa2bpn   VBN2_A IB2_A VDDA_A VDDA_A sg13_hv_pmos w=4u l=4u ng=1
-xa2bpnc  VBNC2_A IB2_A VDDA_A VDDA_A sg13_hv_pmos w=4u l=4u ng=1
-xa2bn    VBN2_A VBN2_A 0 0 sg13_hv_nmos w=2u l=4u ng=1
-xa2bnc   VBNC2_A VBNC2_A 0 0 sg13_hv_nmos w=0.5u l=6u ng=1
-xa2cbn   VBN2_A 0 cap_cmim w=18u l=18u
-xa2tail  TAIL_A IB2_A VDDA_A VDDA_A sg13_hv_pmos w=16u l=4u ng=4
-xa2topp  TOP_A IB2_A VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=2
-xa2topn  TOP_A IB2_A VDDA_A VDDA_A sg13_hv_pmos w=8u l=4u ng=2
-
+xla    VDDA_A nd1_a IB2_A VCMI_A VCMO_A VCMC_A reset_loads tclk=2u
 cwib1_a IB1_A 0 20f
 cwib2_a IB2_A 0 20f
 cwcmi_a VCMI_A 0 40f
@@ -43,29 +61,7 @@ vdda_b VDDA_B 0 pwl(0 0 2u {vdd})
 ren_b  VDDA_B EN_B 5k
 xb     EN_B IB1_B IB2_B VCMI_B VCMO_B VCMC_B VDDA_B 0 bias
 vm_b   nd1_b IB1_B 0
-etail_b TAIL_B 0 value={v(VDDA_B) - 1.5}
-etop_b  TOP_B  0 value={v(VDDA_B) - 0.4}
-
-xb1bp    nd1_b nd1_b  VDDA_B VDDA_B sg13_hv_pmos w=16u l=4u ng=4
-xb1bpn   VBN1_B nd1_b VDDA_B VDDA_B sg13_hv_pmos w=8u l=4u ng=1
-xb1bpnc  VBNC1_B nd1_b VDDA_B VDDA_B sg13_hv_pmos w=8u l=4u ng=1
-xb1bn    VBN1_B VBN1_B 0 0 sg13_hv_nmos w=4u l=4u ng=1
-xb1bnc   VBNC1_B VBNC1_B 0 0 sg13_hv_nmos w=0.5u l=3u ng=1
-xb1cbn   VBN1_B 0 cap_cmim w=26u l=26u
-xb1tail  TAIL_B nd1_b VDDA_B VDDA_B sg13_hv_pmos w=100u l=4u ng=25
-xb1topp  TOP_B nd1_b VDDA_B VDDA_B sg13_hv_pmos w=50u l=4u ng=10
-xb1topn  TOP_B nd1_b VDDA_B VDDA_B sg13_hv_pmos w=50u l=4u ng=10
-
-xb2bp    IB2_B IB2_B  VDDA_B VDDA_B sg13_hv_pmos w=16u l=4u ng=4
-xb2bpn   VBN2_B IB2_B VDDA_B VDDA_B sg13_hv_pmos w=4u l=4u ng=1
-xb2bpnc  VBNC2_B IB2_B VDDA_B VDDA_B sg13_hv_pmos w=4u l=4u ng=1
-xb2bn    VBN2_B VBN2_B 0 0 sg13_hv_nmos w=2u l=4u ng=1
-xb2bnc   VBNC2_B VBNC2_B 0 0 sg13_hv_nmos w=0.5u l=6u ng=1
-xb2cbn   VBN2_B 0 cap_cmim w=18u l=18u
-xb2tail  TAIL_B IB2_B VDDA_B VDDA_B sg13_hv_pmos w=16u l=4u ng=4
-xb2topp  TOP_B IB2_B VDDA_B VDDA_B sg13_hv_pmos w=8u l=4u ng=2
-xb2topn  TOP_B IB2_B VDDA_B VDDA_B sg13_hv_pmos w=8u l=4u ng=2
-
+xlb    VDDA_B nd1_b IB2_B VCMI_B VCMO_B VCMC_B reset_loads tclk=0
 cwib1_b IB1_B 0 20f
 cwib2_b IB2_B 0 20f
 cwcmi_b VCMI_B 0 40f
@@ -75,7 +71,7 @@ cwcmc_b VCMC_B 0 10f
 .control
 set num_threads=1
 save i(vm_a) i(vm_b) v(VCMI_A) v(VCMO_A) v(VCMC_A) v(VCMI_B) v(VCMO_B) v(VCMC_B)
-tran 5n 25u
+tran 5n 25u 0 5n uic
 
 * FINAL VALUES
 let ref = -1
@@ -91,26 +87,15 @@ if abs(fin_b - ref) > 0.05*ref
   quit 1
 end
 
-* BANDS
-* Each error is scaled to its band, 1% of the current or 1 mV, so a positive value lies outside.
+* CURRENT BANDS
+* Each error is scaled to its band, 1% of the current, so a positive value lies outside.
 let ia = (abs(i(vm_a) - ref) - 0.01*ref)/(0.01*ref)
 let ib = (abs(i(vm_b) - ref) - 0.01*ref)/(0.01*ref)
-foreach node vcmi_a vcmo_a vcmc_a vcmi_b vcmo_b vcmc_b
-  let fin = -1
-  meas tran fin avg v($node) from=23u to=25u
-  if fin <= 0
-    echo "bias_start: no final value for $node"
-    quit 1
-  end
-  let e_$node = (abs(v($node) - fin) - 1e-3)/1e-3
-end
 
-* LAST EXIT FROM EACH BAND
+* LAST EXIT FROM EACH CURRENT BAND
 * Scanned from the end so that a signal which never leaves its band needs no failed measure.
 let last = length(time) - 1
-let settle_en = 0
-let settle_ramp = 0
-foreach err ia e_vcmi_a e_vcmo_a e_vcmc_a ib e_vcmi_b e_vcmo_b e_vcmc_b
+foreach err ia ib
   let errv = $err
   if errv[last] > 0
     echo "bias_start: $err ends outside its band"
@@ -129,6 +114,88 @@ foreach err ia e_vcmi_a e_vcmo_a e_vcmc_a ib e_vcmi_b e_vcmo_b e_vcmc_b
   end
   echo "bias_start: $err settles at $&settle us"
   let settle_$err = settle
+end
+
+* REFERENCE BANDS
+* The references carry the ripple of the integrators' switched capacitors, so each is judged by its
+* average over every clock period, against 1 mV around the average of the last ten periods. Case A
+* counts periods from the enable at 2 us, case B from the start of the ramp.
+let tper = 195.3125e-9
+foreach node vcmi_a vcmo_a vcmc_a
+  let t0 = 2e-6
+  let nwin = 117
+  let fin = -1e9
+  let tf0 = t0 + (nwin - 10)*tper
+  let tf1 = t0 + nwin*tper
+  meas tran fin avg v($node) from=$&tf0 to=$&tf1
+  if fin < -1e8
+    echo "bias_start: no final value for $node"
+    quit 1
+  end
+  let lastbad = -1
+  let k = 0
+  while k < nwin
+    let w0 = t0 + k*tper
+    let w1 = w0 + tper
+    let wavg = -1e9
+    meas tran wavg avg v($node) from=$&w0 to=$&w1
+    if wavg < -1e8
+      echo "bias_start: no average for $node in period $&k"
+      quit 1
+    end
+    if abs(wavg - fin) > 1e-3
+      let lastbad = k
+    end
+    let k = k + 1
+  end
+  if lastbad = nwin - 1
+    echo "bias_start: $node ends outside its band"
+    quit 1
+  end
+  let settle = (t0 + (lastbad + 1)*tper - 2u)*1e6
+  if settle < 0
+    let settle = 0
+  end
+  echo "bias_start: e_$node settles at $&settle us"
+  let settle_e_$node = settle
+end
+foreach node vcmi_b vcmo_b vcmc_b
+  let t0 = 0
+  let nwin = 127
+  let fin = -1e9
+  let tf0 = t0 + (nwin - 10)*tper
+  let tf1 = t0 + nwin*tper
+  meas tran fin avg v($node) from=$&tf0 to=$&tf1
+  if fin < -1e8
+    echo "bias_start: no final value for $node"
+    quit 1
+  end
+  let lastbad = -1
+  let k = 0
+  while k < nwin
+    let w0 = t0 + k*tper
+    let w1 = w0 + tper
+    let wavg = -1e9
+    meas tran wavg avg v($node) from=$&w0 to=$&w1
+    if wavg < -1e8
+      echo "bias_start: no average for $node in period $&k"
+      quit 1
+    end
+    if abs(wavg - fin) > 1e-3
+      let lastbad = k
+    end
+    let k = k + 1
+  end
+  if lastbad = nwin - 1
+    echo "bias_start: $node ends outside its band"
+    quit 1
+  end
+  let settle = (t0 + (lastbad + 1)*tper - 2u)*1e6
+  if settle < 0
+    let settle = 0
+  end
+  echo "bias_start: e_$node settles at $&settle us"
+  let settle_e_$node = settle
 end
 
 * FIGURES

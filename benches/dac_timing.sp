@@ -7,38 +7,32 @@ dac_timing: comparator decision against the DAC gating edge, for a sub-millivolt
 .include ../cells/int2.sp
 
 .param tper=195.3125n
-.param tstop={10n+10*tper}
+.param tramp=1u
+.param twake=2u
+.param tstart={twake+10n+61*tper}
+.param tstop={tstart+10*tper}
 .csparam tstop={tstop}
 
 * SUPPLIES AND REFERENCE
-vdda VDDA 0 {vdd}
-vddl VDDL 0 {vddl}
+vdda VDDA 0 pwl(0 0 {tramp} {vdd})
+vddl VDDL 0 pwl(0 0 {tramp} {vddl})
 vrefsrc REFSRC 0 1.2
 rref REFSRC VREF 20
 cref VREF 0 100p
 
 * CLOCK AND BIAS
-* ACLK reaches clkgen from a kit buffer on VDDL, as it leaves the sequencer. RST is released at the
-* rising edge that starts clock 2.
-* Through 1 kOhm, as in the whole-macro fixture, so no kit gate sees the corner of an ideal ramp.
-vaclk ACLKSRC 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+* ACLK reaches clkgen from a kit buffer on VDDL, as it leaves the sequencer, through 1 kOhm as in the
+* whole-macro fixture, so no kit gate sees the corner of an ideal ramp. The run starts from zero with the
+* supplies ramping in power-down, as the whole-macro decks do, and wakes up as the macro does: BIAS_EN_L
+* rises just ahead of the first ACLK edge, and RST is released at the 64th. The table is written from
+* tstart, two clocks before that release.
+vaclk ACLKSRC 0 pulse(0 {vddl} {twake+10n} 0.3n 0.3n {tper/2-0.3n} {tper})
 raclk ACLKSRC ACLKIN 1k
 xbaclk ACLK ACLKIN VDDL 0 sg13g2_buf_4
-venl BIAS_EN_L 0 {vddl}
-vrstl RST_L 0 pwl(0 {vddl} {10n+2*tper-1n} {vddl} {10n+2*tper} 0)
+venl BIAS_EN_L 0 pwl(0 0 {twake+5n} 0 {twake+5.3n} {vddl})
+vrstl RST_L 0 pwl(0 {vddl} {tstart+2*tper-1n} {vddl} {tstart+2*tper} 0)
 xclk ACLK BIAS_EN_L RST_L P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RST BIAS_EN VDDA VDDL 0 clkgen
 xbias BIAS_EN IB1 IB2 VCMI VCMO VCMC VDDA 0 bias
-.nodeset v(P1)=0 v(P1D)=0 v(P1B)={vdd} v(P1DB)={vdd} v(P2)={vdd} v(P2D)={vdd} v(P2B)=0 v(P2DB)=0 v(RST)={vdd}
-.nodeset v(D)={vdd} v(DB)=0
-
-* REFERENCE HOLD
-* In reset the OTA outputs are tied to VCMO with their common-mode loop open, and the operating point
-* leaves VCMO some 0.4 V high, which the divider takes several microseconds to recover. These clamps
-* hold the three levels at the divider's own ratio until just after RST falls, and carry no current after.
-vhold HOLD 0 pwl(0 1 {10n+2*tper+10n} 1 {10n+2*tper+20n} 0)
-bhcmi VCMI 0 i=1m*v(HOLD)*(v(VCMI) - 2/11*v(xbias.top))
-bhcmo VCMO 0 i=1m*v(HOLD)*(v(VCMO) - 5/11*v(xbias.top))
-bhcmc VCMC 0 i=1m*v(HOLD)*(v(VCMC) - 5/11*v(xbias.top))
 
 * SUM INPUT
 * The w2 inputs step by 2 mV differential around VCMO in P2, with the sign alternating every clock, so
@@ -49,8 +43,8 @@ rinp SRCP INP 1k
 rinn SRCN INN 1k
 vw1p W1P VCMO 0
 vw1n W1N VCMO 0
-vw2p W2P VCMO pulse(-1m 1m {10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
-vw2n W2N VCMO pulse(1m -1m {10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
+vw2p W2P VCMO pulse(-1m 1m {twake+10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
+vw2n W2N VCMO pulse(1m -1m {twake+10n+0.7*tper} 1n 1n {tper-1n} {2*tper})
 xsum INP INN W1P W1N W2P W2N SP SN P1 P1B P1D P1DB P2 P2B P2D P2DB VCMI VCMO VCMC VDDA 0 qsum
 
 * COMPARATOR
@@ -91,16 +85,18 @@ cwaclk ACLK 0 10f
 
 * A 0.1 ns step limit: with 0.5 ns the run at ss with bcs passives stopped 2.9 ns after an ACLK
 * falling edge, as the comparator decided (doc/failures.rst).
-.tran 0.1n {tstop} 0 0.1n
+.tran 0.1n {tstop} {tstart} 0.1n uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(aclkin) v(aclk) v(latch) v(d) v(db) v(p2d) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
+save v(aclkin) v(aclk) v(latch) v(d) v(db) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
++ v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 print tstop > dac_timing.stop
 run
-wrdata dac_timing.dat v(aclkin) v(aclk) v(latch) v(d) v(db) v(p2d) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
+wrdata dac_timing.dat v(aclkin) v(aclk) v(latch) v(d) v(db) v(sp) v(sn) v(vdda) v(vddl) v(vcmc)
++ v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 .endc
 .end

@@ -57,6 +57,9 @@ rservc SVC CMS 1T
 
 * Starting guesses at the divider's levels. Without them the outputs settle at a rail at ss_cold or
 * ff_hot, held there by node leakage against the weak servos.
+* The bias core and divider top are placed near their running levels too. With the divider at half
+* its former resistance, gmin and source stepping found no point at ss_cold without them.
+.nodeset v(xbias.top)={vdd-0.05} v(BIAS_EN)={vdd}
 .nodeset v(OUTP)={vdd*5/11} v(OUTN)={vdd*5/11} v(VGP)={vdd*2/11} v(VGN)={vdd*2/11} v(VCMO)={vdd*5/11} v(VCMI)={vdd*2/11}
 
 * DEVICE UNDER TEST

@@ -34,22 +34,23 @@ cwib1 IB1 VSS 30f
 cwib2 IB2 VSS 30f
 
 * DIVIDER
-* Eleven equal units of about 28 kOhm, so the taps are ratios of VDDA (1.5 V, 1.2 V and 0.6 V at 3.3 V).
-* The low impedance settles VCMI, VCMO and VCMC to 1 mV within the bias start-up time against their
-* decoupling, which 100 kOhm units missed by 5 to 7 us.
+* Eleven equal units of about 14 kOhm, so the taps are ratios of VDDA (1.5 V, 1.2 V and 0.6 V at 3.3 V).
+* The switches of the running loop pump the references, so the levels move by a few mV when RST falls.
+* Units of 28 kOhm left VCMC 5.8 mV from its settled level at DVALID at ff_hot, and 100 kOhm units missed
+* the bias start-up time by 5 to 7 us.
 xsw   top enb VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1
-xr1   top d1   VSS rppd w=1u l=23u b=3
-xr2   d1  d2   VSS rppd w=1u l=23u b=3
-xr3   d2  d3   VSS rppd w=1u l=23u b=3
-xr4   d3  d4   VSS rppd w=1u l=23u b=3
-xr5   d4  d5   VSS rppd w=1u l=23u b=3
-xr6   d5  VCMO VSS rppd w=1u l=23u b=3
-xr7   VCMO tap12 VSS rppd w=1u l=23u b=3
-xr8   tap12 d8 VSS rppd w=1u l=23u b=3
-xr9   d8  VCMI VSS rppd w=1u l=23u b=3
-xr10  VCMI d10 VSS rppd w=1u l=23u b=3
-xr11  d10 VSS  VSS rppd w=1u l=23u b=3
-xrc   VCMO VCMC VSS rppd w=1u l=23u b=15                  ; isolates VCMO from comparator kickback
+xr1   top d1   VSS rppd w=2u l=23u b=3
+xr2   d1  d2   VSS rppd w=2u l=23u b=3
+xr3   d2  d3   VSS rppd w=2u l=23u b=3
+xr4   d3  d4   VSS rppd w=2u l=23u b=3
+xr5   d4  d5   VSS rppd w=2u l=23u b=3
+xr6   d5  VCMO VSS rppd w=2u l=23u b=3
+xr7   VCMO tap12 VSS rppd w=2u l=23u b=3
+xr8   tap12 d8 VSS rppd w=2u l=23u b=3
+xr9   d8  VCMI VSS rppd w=2u l=23u b=3
+xr10  VCMI d10 VSS rppd w=2u l=23u b=3
+xr11  d10 VSS  VSS rppd w=2u l=23u b=3
+xrc   VCMO VCMC VSS rppd w=1u l=23u b=3                   ; isolates VCMO from comparator kickback
 
 * DECOUPLING
 xcmi  VCMI VSS cap_cmim w=51.6u l=51.6u
