@@ -1,5 +1,7 @@
 * RUN TOLERANCE
-* The whole-macro decks run at reltol 2e-3 and take a 10 ns step limit between edges on their .tran
-* line. In the conversion runs this only holds together with the step control at the phase edges
-* and the comparator (doc/failures.rst, stops at a comparator decision).
-.option reltol=2e-3
+* The whole-macro decks keep ngspice's default reltol of 1e-3 and take a 10 ns step limit between
+* edges on their .tran line. reltol 2e-3 together with that limit flipped transistor-level flops with
+* no clock edge: in the ff_hot wake-up, count_0 and then release_sync_0 lost their state in the first
+* step of a CLK source edge after a step of 5 to 10 ns, and DVALID came 4 clocks late. Either change
+* alone gave the designed count on a cut of the same run.
+.option reltol=1e-3

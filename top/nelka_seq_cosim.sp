@@ -23,8 +23,11 @@ xdout DOUT dout_a VDDL VSS sg13g2_buf_1
 xdvalid DVALID dvalid_a VDDL VSS sg13g2_buf_1
 
 * INPUT LOADS
-* DL keeps the D input of the bitstream register. The flop is held in reset with its clock low.
-xdl_load dl_q VSS DL VSS VDDL VSS sg13g2_dfrbpq_1
+* DL sees the input of a delay gate in place of the bitstream register's D pin: 8 MOS instead of the
+* 32 of a whole flop. Its first stage has the same 420 nm devices as the flop's D input, and the kit
+* Liberty gives 1.48 against 1.42 fF at typical (1.39 against 1.35 fF slow, 1.59 against 1.51 fF
+* fast), the nearest of any single cell.
+xdl_load dl_delayed DL VDDL VSS sg13g2_dlygate4sd2_1
 * Clock pins of the nine flops on ACLK (kit Liberty, 2.8 fF each)
 cpin_aclk ACLK VSS 25f
 .ends nelka_seq_cosim
