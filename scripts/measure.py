@@ -16,6 +16,20 @@ RESET_CLOCKS = 64
 CONVERTED_CLOCKS = 10
 SETTLED_DECISIONS = 3
 MAX_INPUT_V = 1e-3
+PHASE_PAIRS = [("v(p1)", "v(p1b)"), ("v(p1d)", "v(p1db)"), ("v(p2)", "v(p2b)"), ("v(p2d)", "v(p2db)")]
+
+# CLK rising edges from a PD release to the one that raises DVALID: two through the release
+# synchroniser, 64 counts on the gated clock and one into the DVALID register. The clock gate opens in
+# the low phase after the second edge, so it adds no edge. In the wakeup deck CLK rises 0.26 and 0.14
+# periods after the two releases, so DVALID follows them by 66.26 and 66.14 periods (12.94, 12.92 us).
+WAKEUP_CLOCKS = 67
+
+# Reference levels at the analog part, as the wakeup deck names them
+REFERENCES = {
+    "vcmi": "v(xfix.xdut.xana.vcmi)",
+    "vcmo": "v(xfix.xdut.xana.vcmo)",
+    "vcmc": "v(xfix.xdut.xana.vcmc)",
+}
 
 
 class MeasureError(Exception):
@@ -197,8 +211,38 @@ def single_edges(time, value, level, rising, count, what):
     return edges
 
 
+def wakeup_clocks(clock_rise, release, valid, period, which):
+    """DVALID must rise on exactly the designed CLK edge after a PD release."""
+    edges = clock_rise[(clock_rise > release) & (clock_rise < valid)]
+    if len(edges) != WAKEUP_CLOCKS:
+        raise MeasureError(f"{which} wake-up: DVALID rises after {len(edges)} CLK edges, "
+                           f"{WAKEUP_CLOCKS} designed")
+    if valid - edges[-1] > period / 2:
+        raise MeasureError(f"{which} wake-up: DVALID rises {(valid - edges[-1]) * 1e9:.4g} ns after "
+                           f"CLK edge {WAKEUP_CLOCKS}, more than half a period")
+    return valid - release
+
+
+def reference_errors_mv(table, valid_rises, period=CLOCK_PERIOD, periods=PERIODS):
+    """Worst error of each reference over one period from each DVALID rise, against its last periods."""
+    missing = [name for name in REFERENCES.values() if name not in table]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
+    time = table["time"]
+    start, stop = last_periods(table, periods)
+    if start < max(valid_rises) + period:
+        raise MeasureError(f"the last {periods} clock periods begin {(start - max(valid_rises)) * 1e9:.4g} ns "
+                           f"after the last DVALID rise, inside the period that is judged")
+    errors = {}
+    for level, name in REFERENCES.items():
+        settled = average(time, table[name], start, stop)
+        errors[level] = 1e3 * max(abs(average(time, table[name], at, at + period) - settled)
+                                  for at in valid_rises)
+    return errors
+
+
 def wakeup(table, period=CLOCK_PERIOD):
-    """Two wake-ups with PD asserted in mid-conversion between them, and the VDDL current while counting."""
+    """Two wake-ups with PD asserted in mid-conversion between them, and the references at DVALID."""
     time = table["time"]
     level = mid_level(table["v(pd)"])
     pd_fall = single_edges(time, table["v(pd)"], level, False, 2, "PD falls")
@@ -233,22 +277,39 @@ def wakeup(table, period=CLOCK_PERIOD):
     if len(second) == 0:
         raise MeasureError("DVALID never rises after the second PD release")
 
-    # The reset clocks are the 64 whole periods of CLK that end at the first DVALID rise.
-    before = clock_rise[clock_rise < first[0]]
-    if len(before) < RESET_CLOCKS + 1:
-        raise MeasureError(f"only {max(len(before) - 1, 0)} clock periods before DVALID, {RESET_CLOCKS} needed")
-    logic = -1e6 * average(time, table["i(vddl)"], before[-RESET_CLOCKS - 1], before[-1])
-
-    first_us = (first[0] - pd_fall[0]) * 1e6
-    second_us = (second[0] - pd_fall[1]) * 1e6
+    first_s = wakeup_clocks(clock_rise, pd_fall[0], first[0], period, "first")
+    second_s = wakeup_clocks(clock_rise, pd_fall[1], second[0], period, "second")
+    errors = reference_errors_mv(table, [first[0], second[0]], period)
     return {
-        "time_us": max(first_us, second_us),
-        "time_first_us": first_us,
-        "time_second_us": second_us,
+        "time_us": 1e6 * max(first_s, second_s),
+        "time_first_us": 1e6 * first_s,
+        "time_second_us": 1e6 * second_s,
         "dvalid_fall_ns": (fall[0] - pd_rise) * 1e9,
         "converted_clocks": float(converted),
-        "idd_logic_ua": logic,
+        "ref_err_mv": max(errors.values()),
+        "vcmi_err_mv": errors["vcmi"],
+        "vcmo_err_mv": errors["vcmo"],
+        "vcmc_err_mv": errors["vcmc"],
     }
+
+
+def seq_count(table, period=CLOCK_PERIOD):
+    """The sequencer alone from PD release to DVALID, and its own VDDL current while it counts."""
+    time = table["time"]
+    level = mid_level(table["v(pd)"])
+    release = single_edges(time, table["v(pd)"], level, False, 1, "PD falls")[0]
+    valid = crossings(time, table["v(dvalid)"], level, rising=True)
+    valid = valid[valid > release]
+    if len(valid) != 1:
+        raise MeasureError(f"DVALID rises {len(valid)} times after PD release, once expected")
+    clock_rise = crossings(time, table["v(clk)"], mid_level(table["v(clk)"]), rising=True)
+    wake = wakeup_clocks(clock_rise, release, valid[0], period, "transistor-level")
+
+    # The reset clocks are the 64 periods of the gated clock, from its first edge to the one that
+    # raises DVALID.
+    edges = clock_rise[(clock_rise > release) & (clock_rise < valid[0])]
+    logic = -1e6 * average(time, table["i(vseq)"], edges[-RESET_CLOCKS - 1], edges[-1])
+    return {"time_us": 1e6 * wake, "idd_logic_ua": logic}
 
 
 # COMPARATOR TO DAC
@@ -259,11 +320,43 @@ def last_crossing(time, value, level, rising, start, stop):
     return edges[-1] if len(edges) else None
 
 
+def nearest_edges(time, value, level, rising, edges, what):
+    """For each of edges, the nearest crossing of value in the given direction."""
+    others = crossings(time, value, level, rising)
+    result = []
+    for edge in edges:
+        if len(others) == 0 or np.min(np.abs(others - edge)) > CLOCK_PERIOD / 4:
+            raise MeasureError(f"no {'rising' if rising else 'falling'} edge of {what} within a quarter "
+                               f"period of {edge:.6g} s")
+        result.append(others[np.argmin(np.abs(others - edge))])
+    return np.array(result)
+
+
+def phase_skew(table, level, start, stop):
+    """Worst time between a phase and its complement at level, over their edges from start to stop.
+
+    Each edge of either line is paired with the nearest opposite edge of the other line.
+    """
+    time = table["time"]
+    worst = 0.0
+    for phase, complement in PHASE_PAIRS:
+        for first, second in ((phase, complement), (complement, phase)):
+            for rising in (True, False):
+                edges = crossings(time, table[first], level, rising)
+                edges = edges[(edges >= start) & (edges < stop)]
+                if len(edges) == 0:
+                    raise MeasureError(f"{first} never {'rises' if rising else 'falls'} in the measured decisions")
+                other = nearest_edges(time, table[second], level, not rising, edges, second)
+                worst = max(worst, float(np.max(np.abs(other - edges))))
+    return worst
+
+
 def dac_timing(table, skip=SETTLED_DECISIONS, max_input=MAX_INPUT_V):
     """Margin from D and DB settling to the start of the P2D rise, over every decision after skip.
 
     Times are taken from ACLK falling at clkgen's input. D and DB are settled at 90% of their swing,
-    and the DAC gating starts to follow them when P2D leaves 10% of VDDA.
+    and the DAC gating starts to follow them when P2D leaves 10% of VDDA. The phase skew covers the
+    measured decisions up to the next ACLK fall, or to the end of the run.
     """
     time = table["time"]
     vdda = float(np.median(table["v(vdda)"]))
@@ -305,6 +398,9 @@ def dac_timing(table, skip=SETTLED_DECISIONS, max_input=MAX_INPUT_V):
                            f"{max_input * 1e3:.4g} mV wanted")
     if not (np.all(high == (difference > 0)) or np.all(high == (difference < 0))):
         raise MeasureError("D does not follow the sign of the comparator input")
+    following = aclk_fall[aclk_fall > start[-1]]
+    end = following[0] if len(following) else time[-1]
+    skew = phase_skew(table, 0.5 * vdda, start[0], end)
     return {
         "dac_margin_ns": float(np.min(p2d - settle)) * 1e9,
         "aclk_buffer_ns": float(np.max(buffer)) * 1e9,
@@ -314,6 +410,152 @@ def dac_timing(table, skip=SETTLED_DECISIONS, max_input=MAX_INPUT_V):
         "input_min_mv": float(np.min(np.abs(difference))) * 1e3,
         "input_max_mv": float(np.max(np.abs(difference))) * 1e3,
         "decisions": float(len(rows)),
+        "skew_ps": skew * 1e12,
+    }
+
+
+# FIRST INTEGRATOR STEPS
+
+# Windows of vg_step's step sequence, by the clock that holds them, and the DAC step of each class
+# in volts per side: 1 for the zero-input steps, 2 for the steps from walked w1, 3 for the 0.9 V steps.
+STEP_WINDOWS = {3: 1, 4: 1, 5: 1, 6: 1, 7: 1, 8: 1, 10: 2, 13: 2, 15: 3, 16: 2, 17: 3}
+STEP_VOLTS = {1: 0.6, 2: 0.9, 3: 0.9}
+PHASE_LEVEL_V = 1.5
+C1_UNITS, C2_UNITS, C3_UNITS = 5, 40, 6
+OUTPUT_WIRE_F = 20e-15
+INT2_INPUT_F = 0.5e-12
+BIAS_CLOCK = 3
+BIAS_SPAN = 3490e-9
+
+
+def read_values(path, names):
+    """Values a deck printed as 'name = number', one a line, each name once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            raise MeasureError(f"{path}:{number}: 'name = number' expected")
+        if fields[0] in values:
+            raise MeasureError(f"{path}:{number}: {fields[0]} given twice")
+        try:
+            values[fields[0]] = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {fields[2]!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def first_crossing(time, value, level, rising, after, what):
+    edges = crossings(time, value, level, rising)
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise MeasureError(f"{what} after {after:.6g} s")
+    return float(edges[0])
+
+
+def excursion(time, value, start, stop):
+    """Largest move of value away from its level at start, either way, within start to stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.max(np.abs(values - values[0])))
+
+
+def vg_step(table, unit_f, sense_f, start, period=CLOCK_PERIOD):
+    """Summing-node peaks, OTA charge, phase 1 errors and common-mode kicks over vg_step's windows.
+
+    Peaks are taken from the level midway between P1D falling and P2 rising, over phase 2. The charge
+    is the differential charge on each output net with the C3 top plate that joins it in phase 2,
+    as a share of C1 times the DAC step. Clock n of the step sequence starts at start + n periods.
+    The common-mode kick at P2 runs from that level until P2D starts to rise, and the one at P2D
+    from that instant over the rest of phase 2.
+    """
+    if not (1e-13 <= unit_f <= 4e-13):
+        raise MeasureError(f"unit capacitor of {unit_f:.4g} F is not a cap_cmim unit")
+    if not (1e-14 <= sense_f <= 4e-13):
+        raise MeasureError(f"sense capacitor of {sense_f:.4g} F is out of range")
+    time = table["time"]
+    vgp, vgn = table["v(vgp)"], table["v(vgn)"]
+    outp, outn, cms = table["v(outp)"], table["v(outn)"], table["v(cms)"]
+    c1, c2, c3 = C1_UNITS * unit_f, C2_UNITS * unit_f, C3_UNITS * unit_f
+    charge_n = c2 * (outn - vgp) + sense_f * (outn - cms) + OUTPUT_WIRE_F * outn \
+        + c3 * (table["v(xdut.c3tn)"] - table["v(xdut.botn)"])
+    charge_p = c2 * (outp - vgn) + sense_f * (outp - cms) + OUTPUT_WIRE_F * outp \
+        + c3 * (table["v(xdut.c3tp)"] - table["v(xdut.botp)"])
+    charge = 0.5 * (charge_n - charge_p)
+    common = 0.5 * (vgp + vgn)
+    high = 0.98 * float(table["v(vdda)"][0])
+
+    peak = {cls: 0.0 for cls in STEP_VOLTS}
+    share = {cls: 0.0 for cls in STEP_VOLTS}
+    phase1 = out1 = input_error = kick_p2 = kick_p2d = 0.0
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"step sequence start {start:.6g} s lies outside the run")
+    for clock, cls in STEP_WINDOWS.items():
+        begin = start + clock * period
+        p1_rise = first_crossing(time, table["v(p1)"], PHASE_LEVEL_V, True, begin - 20e-9, "no P1 rise")
+        p1_fall = first_crossing(time, table["v(p1)"], PHASE_LEVEL_V, False, p1_rise, "no P1 fall")
+        p1d_fall = first_crossing(time, table["v(p1d)"], PHASE_LEVEL_V, False, p1_rise, "no P1D fall")
+        p1_open = first_crossing(time, table["v(p1)"], high, False, p1_rise, "P1 does not leave its high level")
+        p2_rise = first_crossing(time, table["v(p2)"], PHASE_LEVEL_V, True, begin + 50e-9, "no P2 rise")
+        p2_fall = first_crossing(time, table["v(p2)"], PHASE_LEVEL_V, False, p2_rise, "no P2 fall")
+        p2d_start = first_crossing(time, table["v(p2d)"], 0.1 * high, True, p2_rise - 5e-9, "no P2D rise")
+        if p1d_fall > p2_rise:
+            raise MeasureError(f"P1D still high when P2 rises at {p2_rise:.6g} s")
+        if not p2_rise - 5e-9 < p2d_start < p2_fall:
+            raise MeasureError(f"P2D does not rise within phase 2 at {p2_rise:.6g} s")
+        gap = 0.5 * (p1d_fall + p2_rise)
+
+        # phase 2
+        worst = max(excursion(time, vgp, gap, p2_fall), excursion(time, vgn, gap, p2_fall))
+        peak[cls] = max(peak[cls], 1e3 * worst)
+        moved = abs(np.interp(p2_fall - 1e-9, time, charge) - np.interp(gap, time, charge))
+        share[cls] = max(share[cls], 100 * moved / (c1 * STEP_VOLTS[cls]))
+        kick_p2 = max(kick_p2, 1e3 * excursion(time, common, gap, p2d_start))
+        kick_p2d = max(kick_p2d, 1e3 * excursion(time, common, p2d_start, p2_fall))
+
+        # phase 1
+        # C2 holds its charge in phase 1, so OUT1 still moves by the summing-node error times (C2 + Cp)/C2.
+        error = abs(np.interp(p1_fall, time, vgp - vgn)) * (1 + INT2_INPUT_F / c2)
+        out1 = max(out1, 1e3 * error)
+        phase1 = max(phase1, 1e3 * excursion(time, vgp, p1_rise, p1_fall), 1e3 * excursion(time, vgn, p1_rise, p1_fall))
+        sample = p1_open - 0.2e-9
+        for node, source in (("v(inp)", "v(srcp)"), ("v(inn)", "v(srcn)")):
+            input_error = max(input_error, 1e6 * abs(np.interp(sample, time, table[node] - table[source])))
+
+    # A class whose peak or charge is exactly zero was not measured.
+    if min(peak.values()) <= 0 or share[1] <= 0 or share[2] <= 0:
+        raise MeasureError("a window class has no figure")
+
+    bias_start = start + BIAS_CLOCK * period
+    bias_end = start + BIAS_SPAN
+    bias = -1e6 * average(time, table["i(vib1)"], bias_start, bias_end)
+    if bias < 2:
+        raise MeasureError(f"IB1 of {bias:.4g} uA: the bias cell did not start")
+    vcmo = table["v(vcmo)"]
+    return {
+        "peak_mv": max(peak.values()),
+        "peak_nom_mv": peak[1],
+        "peak_w1_mv": peak[2],
+        "peak_6db_mv": peak[3],
+        "charge_pct": share[1],
+        "charge_6db_pct": max(share[2], share[3]),
+        "cm_kick_p2_mv": kick_p2,
+        "cm_kick_p2d_mv": kick_p2d,
+        "phi1_peak_mv": phase1,
+        "out1_err_mv": out1,
+        "inp_err_uv": input_error,
+        "ib1_ua": bias,
+        "vcmi_v": average(time, table["v(vcmi)"], bias_start, bias_end),
+        "vcmo_v": average(time, vcmo, bias_start, bias_end),
+        "vcmo_drift_mv": 1e3 * float(np.interp(bias_end, time, vcmo) - np.interp(bias_start, time, vcmo)),
     }
 
 
@@ -322,8 +564,13 @@ def dac_timing(table, skip=SETTLED_DECISIONS, max_input=MAX_INPUT_V):
 COLUMNS = {
     "conversion": ["time", "v(clk)", "v(dout)", "v(dvalid)", "v(srcp)", "v(srcn)", "i(vdda)", "i(vddl)"],
     "powerdown": ["time", "v(clkin)", "i(vdda)", "i(vddl)", "i(vdrv)"],
-    "wakeup": ["time", "v(clk)", "v(pd)", "v(dvalid)", "i(vddl)"],
-    "dac_timing": ["time", "v(aclkin)", "v(aclk)", "v(latch)", "v(d)", "v(db)", "v(p2d)", "v(sp)", "v(sn)", "v(vdda)", "v(vddl)"],
+    "wakeup": ["time", "v(clk)", "v(pd)", "v(dvalid)", *REFERENCES.values()],
+    "seq_count": ["time", "v(clk)", "v(pd)", "v(dvalid)", "i(vseq)"],
+    "vg_step": ["time", "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(vgp)", "v(vgn)", "v(outp)", "v(outn)", "v(cms)",
+                "v(inp)", "v(inn)", "v(srcp)", "v(srcn)", "v(xdut.c3tp)", "v(xdut.c3tn)", "v(xdut.botp)",
+                "v(xdut.botn)", "i(vib1)", "v(vcmi)", "v(vcmo)", "v(vdda)"],
+    "dac_timing": ["time", "v(aclkin)", "v(aclk)", "v(latch)", "v(d)", "v(db)", "v(sp)", "v(sn)", "v(vdda)", "v(vddl)",
+                   *[line for pair in PHASE_PAIRS for line in pair]],
 }
 
 
@@ -352,8 +599,14 @@ def figures(bench, folder):
             "idd_novddl_driven_ua": driven_ua,
             "idd_novddl_ua": max(undriven_ua, driven_ua),
         }
+    if bench == "vg_step":
+        values = read_values(folder / "vg_step.values", ["cunit", "csense", "start"])
+        table = load_run(folder, "vg_step.dat", columns, stop)
+        return vg_step(table, values["cunit"], values["csense"], values["start"])
     if bench == "dac_timing":
         return dac_timing(load_run(folder, "dac_timing.dat", columns, stop))
+    if bench == "seq_count":
+        return seq_count(load_run(folder, "seq_count.dat", columns, stop))
     return wakeup(load_run(folder, "wakeup.dat", columns, stop))
 
 

@@ -188,35 +188,53 @@ def test_truncated_second_run_fails(tmp_path):
 
 # WAKE-UP
 
-def wakeup_table(first=13.1e-6, second=13.3e-6, release=2e-6, assert_at=18e-6, again=19e-6, fall_delay=5e-9,
-                 iddl=-3e-6, stop=34e-6):
+VCMI, VCMO, VCMC = measure.REFERENCES.values()
+
+
+def edge_after(time_at, clocks, delay=1e-9):
+    """The time of DVALID clocks CLK rising edges after time_at (CLK of clock_wave rises at whole periods)."""
+    return (np.floor(time_at / PERIOD) + clocks) * PERIOD + delay
+
+
+def wakeup_table(first=67, second=67, release=2e-6, assert_at=18e-6, again=19e-6, fall_delay=5e-9, stop=35e-6):
     points = np.arange(0, stop, 1e-9)
     # PD comes up with VDDL at 0.5 us, as the pin does in the deck.
     pd = (step_wave(points, 0.5e-6) - step_wave(points, release) + step_wave(points, assert_at)
           - step_wave(points, again))
-    dvalid = (step_wave(points, release + first) - step_wave(points, assert_at + fall_delay)
-              + step_wave(points, again + second))
+    dvalid = (step_wave(points, edge_after(release, first)) - step_wave(points, assert_at + fall_delay)
+              + step_wave(points, edge_after(again, second)))
     return {"time": points, "v(clk)": clock_wave(points), "v(pd)": pd, "v(dvalid)": dvalid,
-            "i(vddl)": np.full_like(points, iddl)}
+            VCMI: np.full_like(points, 0.6), VCMO: np.full_like(points, 1.5), VCMC: np.full_like(points, 0.3)}
 
 
-def test_wakeup_takes_the_worse_release():
-    result = measure.wakeup(wakeup_table(first=13.1e-6, second=13.3e-6))
-    assert result["time_first_us"] == pytest.approx(13.1, abs=0.01)
-    assert result["time_second_us"] == pytest.approx(13.3, abs=0.01)
-    assert result["time_us"] == pytest.approx(13.3, abs=0.01)
+def test_wakeup_designed_count_gives_its_time():
+    # CLK rises 0.76 and 0.72 periods after the releases, then 66 more periods to DVALID.
+    result = measure.wakeup(wakeup_table())
+    assert result["time_first_us"] == pytest.approx((66.76 * PERIOD + 1e-9) * 1e6, abs=1e-3)
+    assert result["time_second_us"] == pytest.approx((66.72 * PERIOD + 1e-9) * 1e6, abs=1e-3)
+    assert result["time_us"] == pytest.approx(result["time_first_us"])
     assert result["dvalid_fall_ns"] == pytest.approx(5.25, abs=0.3)
-    assert result["idd_logic_ua"] == pytest.approx(3.0)
     assert result["converted_clocks"] >= 10
 
 
-def test_wakeup_reset_clock_current_window():
-    # The VDDL current steps up 64 periods before DVALID: the window must hold the high part only.
+@pytest.mark.parametrize("first, second, which, edges", [
+    (68, 67, "first", 68),
+    (66, 67, "first", 66),
+    (67, 68, "second", 68),
+    (67, 66, "second", 66),
+])
+def test_wakeup_off_by_a_period_fails(first, second, which, edges):
+    with pytest.raises(measure.MeasureError, match=f"{which} wake-up: DVALID rises after {edges} CLK edges, 67"):
+        measure.wakeup(wakeup_table(first=first, second=second))
+
+
+def test_wakeup_dvalid_off_the_clock_edge_fails():
     table = wakeup_table()
-    dvalid_at = 2e-6 + 13.1e-6
-    table["i(vddl)"] = np.where((table["time"] > dvalid_at - 66 * PERIOD) & (table["time"] < dvalid_at),
-                                -5e-6, -1e-6)
-    assert measure.wakeup(table)["idd_logic_ua"] == pytest.approx(5.0, rel=0.01)
+    table["v(dvalid)"] = table["v(dvalid)"] - step_wave(table["time"], 2e-6) + step_wave(
+        table["time"], edge_after(2e-6, 67, delay=120e-9))
+    table["v(dvalid)"] = np.clip(table["v(dvalid)"], 0, VDDL)
+    with pytest.raises(measure.MeasureError, match="more than half a period"):
+        measure.wakeup(table)
 
 
 def test_wakeup_dvalid_must_fall_within_a_period():
@@ -226,7 +244,7 @@ def test_wakeup_dvalid_must_fall_within_a_period():
 
 def test_wakeup_dvalid_must_fall():
     table = wakeup_table()
-    table["v(dvalid)"] = step_wave(table["time"], 2e-6 + 13.1e-6)
+    table["v(dvalid)"] = step_wave(table["time"], edge_after(2e-6, 67))
     with pytest.raises(measure.MeasureError, match="does not fall"):
         measure.wakeup(table)
 
@@ -246,13 +264,13 @@ def test_wakeup_needs_both_releases():
 
 def test_wakeup_pd_asserted_twice_fails():
     table = wakeup_table()
-    table["v(pd)"] = table["v(pd)"] + step_wave(table["time"], 25e-6) - step_wave(table["time"], 25.1e-6)
+    table["v(pd)"] = table["v(pd)"] + step_wave(table["time"], 33e-6) - step_wave(table["time"], 33.1e-6)
     with pytest.raises(measure.MeasureError, match="PD falls 3 times"):
         measure.wakeup(table)
 
 
 def test_wakeup_without_second_dvalid_fails():
-    table = wakeup_table(stop=30e-6)
+    table = wakeup_table(stop=31e-6)
     with pytest.raises(measure.MeasureError, match="second PD release"):
         measure.wakeup(table)
 
@@ -261,12 +279,122 @@ def test_wakeup_ignores_dvalid_before_release():
     # A DVALID pulse ahead of PD release must not count, and the falling PD edge is the start.
     table = wakeup_table()
     table["v(dvalid)"] = table["v(dvalid)"] + step_wave(table["time"], 0.2e-6) - step_wave(table["time"], 0.4e-6)
-    assert measure.wakeup(table)["time_first_us"] == pytest.approx(13.1, abs=0.01)
+    assert measure.wakeup(table)["time_first_us"] == pytest.approx((66.76 * PERIOD + 1e-9) * 1e6, abs=1e-3)
+
+
+# REFERENCES AT DVALID
+
+def test_references_known_error():
+    # VCMO sits 4 mV low for the period after the first DVALID and settles before the second.
+    table = wakeup_table()
+    first = edge_after(2e-6, 67)
+    window = (table["time"] >= first) & (table["time"] < first + PERIOD)
+    table[VCMO] = np.where(window, 1.496, 1.5)
+    result = measure.wakeup(table)
+    assert result["ref_err_mv"] == pytest.approx(4.0, rel=0.01)
+    assert result["vcmo_err_mv"] == pytest.approx(4.0, rel=0.01)
+    assert result["vcmi_err_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_references_factor_of_two_is_caught():
+    # Half the window at 8 mV is a 4 mV average, not 8 mV and not 2 mV.
+    table = wakeup_table()
+    first = edge_after(2e-6, 67)
+    window = (table["time"] >= first) & (table["time"] < first + PERIOD / 2)
+    table[VCMI] = np.where(window, 0.608, 0.6)
+    assert measure.wakeup(table)["ref_err_mv"] == pytest.approx(4.0, rel=0.02)
+
+
+@pytest.mark.parametrize("vcmi_mv, vcmc_mv", [(3.0, -7.0), (-7.0, 3.0)])
+def test_references_worst_is_picked(vcmi_mv, vcmc_mv):
+    table = wakeup_table()
+    second = edge_after(19e-6, 67)
+    window = (table["time"] >= second) & (table["time"] < second + PERIOD)
+    table[VCMI] = np.where(window, 0.6 + vcmi_mv * 1e-3, 0.6)
+    table[VCMC] = np.where(window, 0.3 + vcmc_mv * 1e-3, 0.3)
+    result = measure.wakeup(table)
+    assert result["ref_err_mv"] == pytest.approx(7.0, rel=0.01)
+    assert result["vcmi_err_mv"] == pytest.approx(abs(vcmi_mv), rel=0.01)
+    assert result["vcmc_err_mv"] == pytest.approx(abs(vcmc_mv), rel=0.01)
+
+
+def test_references_against_the_last_periods():
+    # A level still drifting at the end of the run is judged against where it ends.
+    table = wakeup_table()
+    table[VCMC] = np.where(table["time"] > 32.5e-6, 0.305, 0.3)
+    assert measure.wakeup(table)["vcmc_err_mv"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_references_settled_window_after_dvalid():
+    # Ending 10 periods after the second DVALID would average the judged period into its own reference.
+    with pytest.raises(measure.MeasureError, match="inside the period that is judged"):
+        measure.wakeup(wakeup_table(stop=34e-6))
+
+
+def test_references_missing_column_fails():
+    table = wakeup_table()
+    del table[VCMO]
+    with pytest.raises(measure.MeasureError, match="no column v\\(xfix.xdut.xana.vcmo\\)"):
+        measure.wakeup(table)
+
+
+# SEQUENCER COUNT AT TRANSISTOR LEVEL
+
+def count_table(clocks=67, release=2e-6, stop=16.2e-6, counting=-3e-6, idle=-0.5e-6):
+    points = np.arange(0, stop, 1e-9)
+    valid = edge_after(release, clocks)
+    first_gated = edge_after(release, 3, delay=0)
+    iseq = np.where((points > first_gated) & (points < valid - 1e-9), counting, idle)
+    return {"time": points, "v(clk)": clock_wave(points),
+            "v(pd)": step_wave(points, 0.5e-6) - step_wave(points, release),
+            "v(dvalid)": step_wave(points, valid), "i(vseq)": iseq}
+
+
+def test_count_current_over_the_gated_clocks():
+    result = measure.seq_count(count_table())
+    assert result["idd_logic_ua"] == pytest.approx(3.0, rel=0.01)
+    assert result["time_us"] == pytest.approx((66.76 * PERIOD + 1e-9) * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("clocks", [66, 68])
+def test_count_off_by_a_period_fails(clocks):
+    with pytest.raises(measure.MeasureError, match=f"DVALID rises after {clocks} CLK edges"):
+        measure.seq_count(count_table(clocks=clocks))
 
 
 # COMPARATOR TO DAC
 
-def dac_table(decisions=8, settle=4e-9, p2d_start=7e-9, input_v=0.85e-3, follow=True):
+def pulses(points, rises, falls, ramp):
+    """High from each rise to the matching fall, with linear edges whose midpoints are ramp/2 later."""
+    wave = np.zeros_like(points)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((points - rise) / ramp, 0, 1) - np.clip((points - fall) / ramp, 0, 1)
+    return wave
+
+
+def phase_lines(points, falls, vdda, p2d_start, skew=None, missing=None):
+    """The eight phase lines, each complement late by skew[phase] = (after the rise, after the fall).
+
+    missing names a phase whose complement skips its edges in the middle decision.
+    """
+    skew = skew or {}
+    edges = {  # rise and fall after each ACLK fall, and the edge time
+        "p1": (PERIOD / 2 + 3e-9, PERIOD + 1e-9, 0.5e-9),
+        "p1d": (PERIOD / 2 + 4.5e-9, PERIOD + 2.5e-9, 0.5e-9),
+        "p2": (4e-9, PERIOD / 2 - 6e-9, 0.5e-9),
+        "p2d": (p2d_start, PERIOD / 2 - 5e-9, 1e-9),
+    }
+    lines = {}
+    for phase, (rise, fall, ramp) in edges.items():
+        late_rise, late_fall = skew.get(phase, (0.0, 0.0))
+        lines[f"v({phase})"] = vdda * pulses(points, falls + rise, falls + fall, ramp)
+        kept = np.arange(len(falls)) != (len(falls) // 2 if phase == missing else -1)
+        lines[f"v({phase}b)"] = vdda * (1 - pulses(points, (falls + rise + late_rise)[kept],
+                                                   (falls + fall + late_fall)[kept], ramp))
+    return lines
+
+
+def dac_table(decisions=8, settle=4e-9, p2d_start=7e-9, input_v=0.85e-3, follow=True, skew=None, missing=None):
     """ACLK falls at (k + 1/2) periods; D toggles every decision and reaches the rail settle later."""
     vdda = 3.3
     points = np.arange(0, (decisions + 1) * PERIOD, 0.05e-9)
@@ -274,21 +402,19 @@ def dac_table(decisions=8, settle=4e-9, p2d_start=7e-9, input_v=0.85e-3, follow=
     falls = (np.arange(decisions) + 0.5) * PERIOD + EDGE / 2
     latch = np.zeros_like(points)
     d = np.full_like(points, vdda)
-    p2d = np.zeros_like(points)
     sign = np.zeros_like(points)
     for index, fall in enumerate(falls):
         high = (index % 2 == 0) == follow
         latch += vdda * (np.clip((points - fall - 1e-9) / 0.2e-9, 0, 1) - np.clip((points - fall - PERIOD / 2) / 0.2e-9, 0, 1))
-        p2d += vdda * (np.clip((points - fall - p2d_start) / 1e-9, 0, 1)
-                       - np.clip((points - fall - PERIOD / 2 + 5e-9) / 1e-9, 0, 1))
         level = vdda * np.clip((points - fall - settle + 0.5e-9) / 0.5e-9, 0, 1)
         window = (points >= fall - PERIOD / 4) & (points < fall + 3 * PERIOD / 4)
         d[points >= fall] = level[points >= fall] if high else vdda - level[points >= fall]
         sign[window] = 1.0 if index % 2 == 0 else -1.0
     return {
         "time": points, "v(aclkin)": np.roll(aclk, 3), "v(aclk)": aclk, "v(latch)": latch, "v(d)": d,
-        "v(db)": vdda - d, "v(p2d)": p2d, "v(sp)": 1.5 + sign * input_v / 2, "v(sn)": 1.5 - sign * input_v / 2,
+        "v(db)": vdda - d, "v(sp)": 1.5 + sign * input_v / 2, "v(sn)": 1.5 - sign * input_v / 2,
         "v(vdda)": np.full_like(points, vdda), "v(vddl)": np.full_like(points, VDDL),
+        **phase_lines(points, falls, vdda, p2d_start, skew, missing),
     }
 
 
@@ -318,6 +444,48 @@ def test_dac_stuck_bit_fails():
         measure.dac_timing(table)
 
 
+def test_phase_skew_known():
+    result = measure.dac_timing(dac_table(skew={"p2": (30e-12, 30e-12)}))
+    assert result["skew_ps"] == pytest.approx(30, abs=0.5)
+
+
+def test_phase_skew_of_a_leading_complement():
+    # P1B rises 40 ps ahead of P1's fall, and falls with P1's rise.
+    result = measure.dac_timing(dac_table(skew={"p1": (0.0, -40e-12)}))
+    assert result["skew_ps"] == pytest.approx(40, abs=0.5)
+
+
+def test_phase_skew_aligned():
+    assert measure.dac_timing(dac_table())["skew_ps"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("skew", [
+    {"p1": (20e-12, -10e-12), "p2d": (-5e-12, 45e-12)},
+    {"p1": (45e-12, -10e-12), "p2d": (-5e-12, 20e-12)},
+    {"p1d": (10e-12, -45e-12), "p2": (20e-12, 20e-12)},
+    {"p1d": (10e-12, 20e-12), "p2": (20e-12, -45e-12)},
+])
+def test_phase_skew_takes_the_worst_edge(skew):
+    assert measure.dac_timing(dac_table(skew=skew))["skew_ps"] == pytest.approx(45, abs=0.5)
+
+
+def test_phase_skew_missing_complement_edge_fails():
+    with pytest.raises(measure.MeasureError, match="no falling edge of v\\(p1db\\)"):
+        measure.dac_timing(dac_table(missing="p1d"))
+
+
+def test_phase_skew_from_table(tmp_path):
+    table = dac_table(skew={"p2d": (25e-12, 0.0)})
+    write_table(tmp_path / "dac_timing.dat", table)
+    (tmp_path / "dac_timing.stop").write_text(f"tstop = {table['time'][-1]:.12e}\n")
+    assert measure.figures("dac_timing", tmp_path)["skew_ps"] == pytest.approx(25, abs=0.5)
+
+    del table["v(p1db)"]
+    write_table(tmp_path / "dac_timing.dat", table)
+    with pytest.raises(measure.MeasureError, match="no column v\\(p1db\\)"):
+        measure.figures("dac_timing", tmp_path)
+
+
 # TABLES AND STOP TIMES
 
 def test_table_round_trip(tmp_path):
@@ -329,9 +497,18 @@ def test_table_round_trip(tmp_path):
 
 
 def test_wakeup_round_trip(tmp_path):
-    write_table(tmp_path / "wakeup.dat", wakeup_table(stop=34e-6))
-    (tmp_path / "wakeup.stop").write_text("tstop = 3.399900000000e-05\n")
-    assert measure.figures("wakeup", tmp_path)["time_us"] == pytest.approx(13.3, abs=0.01)
+    write_table(tmp_path / "wakeup.dat", wakeup_table(stop=35e-6))
+    (tmp_path / "wakeup.stop").write_text("tstop = 3.499900000000e-05\n")
+    assert measure.figures("wakeup", tmp_path)["time_us"] == pytest.approx(13.04, abs=0.01)
+
+
+def test_wakeup_table_without_references_fails(tmp_path):
+    table = wakeup_table(stop=35e-6)
+    del table[VCMC]
+    write_table(tmp_path / "wakeup.dat", table)
+    (tmp_path / "wakeup.stop").write_text("tstop = 3.499900000000e-05\n")
+    with pytest.raises(measure.MeasureError, match="no column v\\(xfix.xdut.xana.vcmc\\)"):
+        measure.figures("wakeup", tmp_path)
 
 
 def test_missing_table_fails(tmp_path):
