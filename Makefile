@@ -37,7 +37,7 @@ signoff: seq layout
 test: setup seq layout unit signoff
 
 # MAIN JOB
-main: setup seq
+main: setup seq layout
 	signoff sim signoff/nelka_sigma.toml conversion --corner tt --samples 0 --at dcin=$(DCIN)
 
 clean:
@@ -45,7 +45,7 @@ clean:
 
 # CROSSINGS
 # The shortest bench of each block at the crossings of the specification's ranges, outside CI.
-crossings: seq
+crossings: seq layout
 	signoff sim crossings/crossings.toml bias_start ota1_loop ota2_loop vg_step dac_timing -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py build/crossings -o doc/crossings.rst
 
@@ -68,7 +68,7 @@ SEQ_COMPARE = build/seq-compare
 
 .PHONY: seq-compare
 
-seq-compare: seq
+seq-compare: seq layout
 	signoff sim signoff/nelka_sigma.toml conversion --corner tt --samples 0 --at dcin=0.6 --out $(SEQ_COMPARE)/cosim
 	signoff sim signoff/nelka_sigma.toml conversion_gates --corner tt --samples 0 --at dcin=0.6 --out $(SEQ_COMPARE)/gates
 	$(PYTHON) scripts/seq_compare.py $(SEQ_COMPARE)/cosim/spec/conversion/tt_dcin_0.6/conversion.dat \
