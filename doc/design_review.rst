@@ -180,15 +180,18 @@ the row says otherwise.
    * - L6
      - Power-down read 1.96 uA at ff_hot against 2 uA.
      - minor
-     - PD stops the clock ahead of the synchroniser and clock gate, and the fixture's drivers
-       and loads are no longer counted with the macro (doc/failures.rst).
-     - powerdown at every corner at 125 C, with idd_vdda_ua and idd_vddl_ua printed.
+     - PD stops the clock ahead of the synchroniser and clock gate. The fixture's drivers and
+       loads run from a supply of their own, printed apart as idd_driver_ua and still counted in
+       idd_ua, which errs on the safe side (doc/failures.rst).
+     - powerdown at every corner at 125 C, with idd_vdda_ua, idd_vddl_ua and idd_driver_ua
+       printed.
    * - L7
      - vg_step repeats the same measurement lines for each of its windows.
      - minor
-     - Not changed in this landing. The bench still computes its figures in the control
-       language.
-     - None beyond vg_step itself.
+     - vg_step writes its waveform table, and measure.py computes its figures from it, as for
+       conversion.
+     - tests/test_vg_step.py, with known peaks, charges and kicks, both sides swapped, and
+       missing or garbled inputs.
    * - L8
      - The VDDL-absent case no longer drove CLK and PD, while the row's description said it did.
      - minor
@@ -215,3 +218,91 @@ the row says otherwise.
      - Every deck writes its stop time beside its table, and measure.py fails on a missing or
        malformed stop file or a table that ends early.
      - tests/test_measure.py, with truncated and garbled cases in tests/cases/.
+
+Review of the corners and int1 landings
+---------------------------------------
+
+The landed cells, benches, layout script and sign-off files were read again, the CI run was
+repeated on a clean clone, and a conversion run's CPU time was taken apart on copies of its run
+folder. Figures in the last column come from the CI run named in the README unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - In reset both integrators tied each output to VCMO and each summing node to VCMI with the
+       common-mode loops open, so each OTA's imbalance flowed into the divider. VCMO sat 229, 105
+       and 435 mV low at tt, ss_cold and ff_hot and needed about 15 clocks after RST fell. The
+       block benches hid it with behavioural clamps.
+     - serious
+     - Reset shorts OUTP to OUTN and VGP to VGN, and the shorted summing nodes are held at VCMI,
+       which carries no DC current. The CMFB keeps running on the phases. vg_step and dac_timing
+       lose their clamps and start in power-down with the 64 reset clocks of the macro.
+       bias_start loads the references with the real int1, int2 and qsum in reset.
+     - wakeup prints ref_err_mv at every corner (project row ref_err_mv), bias_start (row
+       bias_startup), vg_step and dac_timing.
+   * - N2
+     - The ff_hot wake-up read 70.25 clock periods instead of 66.25. With reltol 2e-3 and a 10 ns
+       step limit, the first step of a CLK source edge after a long step flipped count_0 and
+       release_sync_0 of the transistor-level sequencer with no clock at the flop.
+     - serious
+     - Every whole-macro deck runs at reltol 1e-3 (benches/tolerance.inc). wakeup fails unless
+       DVALID comes exactly 67 CLK edges after each release.
+     - wakeup and seq_count at every corner (rows wakeup and wakeup_gates), and tests of the
+       count in tests/test_measure.py.
+   * - N3
+     - The crossings simulated int1's bare schematic, which lost its wire loads when int1 was
+       drawn, so crossing_vg_peak was judged on a netlist that is neither view.
+     - serious
+     - crossings/crossings.toml gives int1's layout, so the crossings simulate the extraction.
+     - `make crossings`, recorded in doc/crossings.rst.
+   * - N4
+     - Each phase complement came one inverter after its phase, 144 to 170 ps late, so the
+       summing-node dummies of int1 cancelled nothing while the P2 switches closed.
+     - serious
+     - Each phase driver sits behind an always-on pass gate that matches the complement's extra
+       inverter, and the pass gates are sized for the macro's line loads.
+     - dac_timing prints skew_ps at every corner (project row skew_ps), and vg_step prints
+       cm_kick_p2_mv and cm_kick_p2d_mv.
+   * - N5
+     - CI took 96 of its 120 minutes before the model and the flow were added.
+     - serious
+     - wakeup co-simulates the sequencer, and seq_count keeps a short transistor-level run of it.
+       DL is loaded by one kit gate input. The comparator rests precharged through reset.
+       xtrtol 10 was tried at tt and not kept (README, Run time).
+     - CI's wall and CPU time in the README. cpu_budget stays in signoff/pending.
+   * - N6
+     - `make main` stopped on a clean clone because the int1 layout was not built.
+     - minor
+     - main, seq-compare and crossings build the layout first.
+     - A clean clone, `make main`.
+   * - N7
+     - The documents said that powerdown idd_ua holds the macro alone, while measure.py adds the
+       fixture's driver supply.
+     - minor
+     - The documents say that idd_ua counts the driver supply, which errs on the safe side.
+     - Row L6 above and doc/failures.rst.
+   * - N8
+     - The README labelled the power-down rows as schematic, while the deck simulates the
+       extracted int1.
+     - minor
+     - The README labels each row with the view its deck simulates.
+     - The README results table.
+   * - N9
+     - bias_start's second case kept int1's old finger counts.
+     - minor
+     - Both cases instantiate the present int1, int2 and qsum.
+     - bias_start at every corner.
+   * - N10
+     - The cpu_budget reason said that a conversion ran alone, while the README said alone for
+       15 minutes, and named no machine.
+     - minor
+     - The reason gives each CPU figure with its run and the machine's load.
+     - signoff/pending.

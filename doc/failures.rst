@@ -127,8 +127,10 @@ the two flip-flops that loaded DOUT and DVALID). The sequencer still clocked its
 flops and the clock gate's latch from CLK in power-down. PD now stops the clock ahead of the
 synchroniser and the clock gate (one gate, the same cell count), which brought the sequencer to
 1.22 uA. The power-down bench now feeds the fixture's drivers and loads from a supply of their own,
-so the row holds the macro's VDDA and VDDL alone. Its figure at ff_hot is 1.43 uA (schematic,
-signoff sim at ff_hot), and leakage of the sequencer's kit cells at 125 C is what remains.
+which equals VDDL while both supplies are up. powerdown prints that supply apart (idd_driver_ua),
+but idd_ua, the row's figure, still adds it to VDDA and VDDL, so the row errs on the safe side by
+the fixture's share. Its figure at ff_hot is 1.43 uA (signoff sim at ff_hot, int1 extracted), and
+leakage of the sequencer's kit cells at 125 C is what remains.
 
 Bias levels settling after the start-up time
 --------------------------------------------
@@ -313,3 +315,68 @@ None of these goes at the cause, the common-mode kick at the P2 edge, and each w
 drawn int1 and the trajectory of every whole-macro run. The case stays open in signoff/pending
 (crossing_vg_peak) with its figure. The three sign-off corners meet the row with the extracted
 int1 (README).
+
+Wake-up count slip at ff_hot
+----------------------------
+
+The ff_hot wake-up read 70.25 clock periods where the sequencer counts 66.25. A cut of the run
+with the sequencer's nodes saved showed count_0, and later release_sync_0, losing their state in
+the first step of a CLK source edge, after a step of 5 to 10 ns and with no clock at the flop. The
+lost synchroniser level dropped BIAS_EN_L for one period, and the clock gate skipped an edge. With
+reltol 2e-3 and the 10 ns step limit together, four counts were lost. reltol 1e-3 with the same
+limit, or reltol 2e-3 with a 2 ns limit, gave the designed 67 edges. Every whole-macro deck now
+runs at reltol 1e-3, and the wake-up measurement fails on any other count.
+
+Transistor-level count stopping at a clock edge
+-----------------------------------------------
+
+seq_count, the sequencer alone at transistor level, stopped at ss_cold with "timestep too small"
+at the exact start of a CLK source edge (4.199 us), and again at 5.762 us with DL held low, with
+the 10 ns step limit. With a 2 ns limit it finished with the designed count. The cause was not
+found. It resembles the earlier stop at the start of a clock source edge with every node static.
+
+Reset that pulled the references
+--------------------------------
+
+The integrators' reset tied each output to VCMO with the common-mode loop open, so each OTA's
+imbalance flowed into the divider. The new reset shorts the outputs and the summing nodes and
+keeps the CMFB running. With the shorted summing nodes left to the charge of C1 alone, the first
+summing node settled with about 11 clocks a time constant and was still 5.5 mV above VCMI when RST
+fell, so the short is also held at VCMI, which carries no DC current. Once the clamps left
+vg_step, its operating point in reset had no DC solution for the output common mode, because the
+CMFB is switched-capacitor, and vg_peak read 86.8 mV after two reset clocks. vg_step and
+dac_timing now start in power-down and run the macro's 64 reset clocks first.
+
+Comparator evaluating a balanced input at wake-up
+-------------------------------------------------
+
+With the new reset and phase drivers, a conversion at tt stopped 0.63 us after PD release. LATCH
+followed BIAS_EN, so the comparator entered evaluation while ACLK was still stopped, with SP equal
+to SN as the sum's common mode rose. The nominal circuit is symmetric, and the step collapsed as
+the regeneration left that balance. LATCH is now held low while RST is high, so the comparator
+stays precharged until the loop runs, and the run converts at 0.00 %FS.
+
+Operating point of dac_timing
+-----------------------------
+
+With the pass gates of the new phase drivers, dac_timing found no operating point at ss_cold, and
+whether the transient fallback got through depended on small changes in clkgen. Nodesets for
+ACLK, LATCH, BIAS_EN and VREF cured that. Started in power-down, the operating point failed again
+at tt, so dac_timing now starts from a supply ramp without one, as the whole-macro decks do.
+
+Second-integrator loop bench at ss_cold with the new divider
+------------------------------------------------------------
+
+Once the bias divider had half its former resistance, ota2_loop found no operating point at
+ss_cold in CI: gmin and source stepping and the transient fallback all failed with every bias
+node at NaN. The bench now places the divider top near VDDA and BIAS_EN at VDDA with nodesets, and
+it then reads 90.71 deg and 91.04 deg at ss_cold, with tt and ff_hot unchanged.
+
+Bias start-up row at ss_cold after the divider change
+-----------------------------------------------------
+
+With the divider at half its resistance, bias_start read 14.61 us at ss_cold in CI. The current
+itself is within 0.01 % of its final value from 3 us on. The reading comes from single spikes of
+switching feedthrough from the clocked reset loads on IB1, about 1 ns wide and just over the 1 %
+band. The row stays open in signoff/pending, and neither the bench nor the circuit was changed
+for it.

@@ -30,118 +30,113 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone on 2026-12-24 (`signoff run` on
-signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise. int1 is drawn, and
-every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
-schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
-and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at every
-corner. The model does not exist yet, so there is no SNDR figure. signoff/pending lists what is
-not met or not built.
+The figures below come from one run of .ci/run on a clean clone of commit 3e21e2b on 2026-12-24
+(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise.
+int1 is drawn, and every bench that uses it simulates its extracted layout (capacitance only). The
+other blocks are schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
+at 125 C at every corner. The model does not exist yet, so there is no SNDR figure.
+signoff/pending lists what is not met or not built.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | the same at tt, dc_mean_tt (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | | | met |
 | the same over 3 mismatch samples at tt, dc_mean_mismatch (at most 2 %FS) | extracted int1 | 0.00 in all six runs | | | met |
-| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 266.6 / 266.5 | | | met |
-| power-down current at 125 C, powerdown_current (at most 2 uA) | schematic | 0.357 | 0.118 | 1.435 | met |
-| power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | schematic | 0.032 | 0.023 | 0.061 | met |
-| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1 | 12.94 | 12.94 | 13.72 | met |
-| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.3 | 31.6 | 51.2 | met |
-| first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 11.9 | 12.0 | 12.1 | missed, gates nothing |
+| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 279.4 / 279.4 | | | met |
+| power-down current at 125 C, powerdown_current (at most 2 uA) | extracted int1 | 0.326 | 0.106 | 1.406 | met |
+| power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | extracted int1 | 0.016 | 0.009 | 0.044 | met |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
+| the same with the sequencer as kit transistors, wakeup_gates (own row, at most 20 us, exact count) | schematic (sequencer and clkgen) | 12.94 | 12.94 | 12.94 | met |
+| worst reference error at DVALID, ref_err_mv (own row, at most 5 mV) | extracted int1 | 1.69 | 1.12 | 2.24 | met |
+| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.7 | 31.3 | 51.6 | met |
+| first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 10.9 | 10.9 | 10.8 | missed, gates nothing |
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
 | first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.5 | 93.1 | 92.0 | met |
-| first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.3 | 91.2 | 91.2 | met |
-| second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
-| second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 90.8 | 90.8 | 90.9 | met |
-| bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | schematic | 4.18 | 4.94 | 3.51 | met |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.20 | 2.50 | 2.05 | met (0.5 ns step limit; see below) |
+| first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.2 | 91.2 | 91.1 | met |
+| second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 (see below) | 91.0 | met |
+| second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 91.0 | 91.0 (see below) | 91.1 | met |
+| bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | extracted int1 in reset | 5.27 | 14.61 | 4.49 | missed at ss_cold, in pending |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.33 | 2.66 | 2.20 | met |
+| worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1 | 9.0 | 22.8 | 23.6 | met |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
 supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
-and PD buffers. The co-simulated sequencer draws nothing in it. The logic's current while it
-counts is idd_logic_ua of the wake-up bench, the whole VDDL supply during the 64 reset clocks with
-the transistor-level sequencer and the fixture's buffers (2.36 uA at tt, 2.05 uA at ss_cold and 4.46 uA at
-ff_hot in the CI run). ota1_loop and ota2_loop print loop unity-gain
-frequencies of 8.6 to 10.5 MHz and 11.3 to 14.9 MHz over the corners.
+and PD buffers. The co-simulated sequencer draws nothing in it. The logic's VDDL current while it
+counts comes from seq_count, a short run of the sequencer alone as kit transistors with clkgen on
+its outputs: 2.37 uA at tt, 2.04 uA at ss_cold and 4.32 uA at ff_hot over the 64 reset clocks (CI
+run). powerdown idd_ua adds the supply of the fixture's CLK and PD buffers and output loads
+(idd_driver_ua, 0.147 uA at ff_hot) to VDDA and VDDL, so it errs on the safe side.
 
-int1 passes DRC with no violation and LVS with 181 devices and 27 ports matched, and its
-extraction holds 3488 fF of wiring (signoff/int1.toml). It measures 294 by 352 um
-(103,700 um2). Its large devices have few wide fingers, so the extracted netlist holds 88 MOS,
-one a finger. The planted faults tests/faults/c3_on_outn.patch and
-tests/faults/int1_c3_on_c1.patch are both caught in the same run.
+vg_step prints the summing-node common-mode kick at the P2 edge and from the P2D edge beside its
+peak: cm_kick_p2_mv is 9.3, 7.7 and 9.6 mV and cm_kick_p2d_mv 24.4, 18.2 and 33.2 mV at tt, ss_cold
+and ff_hot. With the phase complements one inverter late, the P2 kick read 21.3 mV at tt
+(`signoff sim` of the same bench before the new phase drivers). Both block benches, vg_step and
+dac_timing, now start in power-down and run the macro's 64 reset clocks before they measure, with
+no clamp on any reference. At DVALID the references sit within 2.24 mV of the level they settle at
+in conversion, because the integrators' reset no longer draws on them.
+
+int1 passes DRC with no violation and LVS, and its extraction passes int1_k1 (signoff/int1.toml,
+SIGNOFF PASS in the same run). Its large devices have few wide fingers. The planted faults
+tests/faults/c3_on_outn.patch and tests/faults/int1_c3_on_c1.patch are both caught in the same run
+(faults PASS; vg_step under c3_on_outn at every corner).
 
 ![int1 layout](doc/int1_layout.png)
 
 ### Run time
 
-The CI run on a clean clone of commit ca09fbc (2026-12-24, /usr/bin/time around .ci/run) took
-1 h 25 min on 8 cores and 628 CPU minutes (37,695 s), with eight simulations at a time. It ended
-with int1 SIGNOFF PASS and nelka_sigma SIGNOFF FAIL, because under the planted c3_on_outn fault
-the vg_step run at ss_cold found no operating point, so the fault gave an error rather than a
-failed vg_peak. vg_step now lets the operating point's transient fallback take 10 ns steps. With
-that deck, `signoff sim` of vg_step on a patched copy reads vg_peak of 392, 416 and 359 mV at tt,
-ss_cold and ff_hot (limit 80 mV), and vg_step without the fault gives the figures above to the
-last digit. The whole of CI was not run again after that change, nor after dac_timing went back
-to a 0.1 ns step limit (commit cb1c7d1).
+The CI run named above took 1 h 21 min on this 8-core machine and 487 CPU minutes under
+/usr/bin/time, with eight simulations at a time and `make crossings` (three runs at a time)
+beside it for most of the run. It ended SIGNOFF FAIL, for two reasons, both mended or listed
+afterwards. ota2_loop found no operating point at ss_cold once the bias divider had half its
+former resistance, and bias_startup read 14.61 us at ss_cold against 10 us. ota2_loop now places
+the bias core and divider top with nodesets, and `signoff sim` of it at all three corners then
+read the figures in the table (90.71 deg and 91.04 deg at ss_cold, tt and ff_hot unchanged to the
+second decimal). bias_startup is in signoff/pending. A rerun of its deck at ss_cold with IB1 written out shows the
+current within 0.01 % of its final value from 3 us on, apart from single spikes of switching
+feedthrough from the clocked reset loads, about 1 ns wide and just over the 1 % band. The row
+judges the instantaneous current, and nothing was changed for it. The whole of CI was not run again after
+those two changes.
 
-Every whole-macro run of that CI run finished: 12 conversions, 3 wake-ups and 3 power-down runs.
-The conversion decks take about 310 time points a clock at every corner, against 376 at the
-default tolerance before, and int1 contributes 88 extracted MOS instead of 164.
+Wall time of each long run in that CI run, from its run folder, on a machine with eight or more
+runs at once:
 
-| run | CPU time | note |
+| run | wall time | note |
 |---|---|---|
-| one conversion at tt, step control and reltol 2e-3 | about 39 min | with 8 to 10 other runs on the machine; run alone it took about as long (two rows down) |
-| two conversions at tt side by side on 2 cores | 35.4 min each | `taskset -c 6,7`, 36 min of wall time; other runs shared the machine for the first 25 min; same bits and figures as CI |
-| one conversion at tt, present decks, 2026-12-24 | 37.2 min | run alone for its first 15 min, then beside up to five short runs; 312 time points a clock, 37 min of wall time, 119 MB |
-| one conversion at tt, default tolerance, before these changes | 16.9 min | run alone |
-| first 40 clocks at tt, co-simulated, default solver against KLU | 120 s against 115 s | 12,022 time points each; the decks keep the default solver |
+| conversion, 12 runs | 27 to 33 min | 391 to 413 time points a clock, sequencer co-simulated, reltol 1e-3 |
+| wakeup, 3 runs | 14 to 16 min | sequencer co-simulated, two wake-ups each |
+| dac_timing, 3 runs | 12 to 13 min | 74 clocks at a 0.1 ns step limit, from power-down |
+| seq_count, 3 runs | 6 to 8 min | sequencer as kit transistors, 2 ns step limit |
+| bias_start, 3 runs | 7 min each | real int1, int2 and qsum in reset on the references |
+| vg_step, 3 runs | 5, 16 and 5 min | from power-down through 64 reset clocks; ss_cold needed the transient fallback for its operating point |
 
-At about 37 CPU minutes a conversion, the 15 whole-macro runs alone need some 270 minutes of
-wall time on 2 cores, so CI's budget (180 CPU minutes, 120 minutes on a 2-core machine) is not
-met, and neither is the 10-minute budget of one conversion. Why the 16.9-minute run of the
-earlier decks cost less than half as much with more time points a clock was not found. cpu_budget
-stays in signoff/pending.
+The CPU time of single runs was measured on the same machine earlier the same day, two
+conversions at a time beside up to four other runs: a conversion at tt took 24.1 CPU minutes at
+reltol 1e-3 with xtrtol 7 (391 time points a clock) and 20.4 minutes with xtrtol 10 (340 a clock).
+Both gave 192 ones in 256 bits (0.00 %FS) and 4 bits differed (bits 72, 73, 78 and 79 after
+DVALID). xtrtol 10 was not kept, because one run cannot show that every corner and sample finishes
+with the same figures. Compared with the decks of the last landing, reltol went back from 2e-3 to
+1e-3 (doc/failures.rst, wake-up count slip), which costs time points, while the comparator now
+rests through the 64 reset clocks and DL is loaded by one gate input instead of a flip-flop.
+A CPU figure is only compared with one from the same machine and the same run.
 
-Where the time goes, from copies of the CI run folder at tt and +0.6 V cut to the first 8 us
-(2026-12-24): 48,007 Newton iterations for 12,334 time points, of which 2,678 were rejected, at
-4.5 ms an iteration, 80 % of it loading the matrix. `perf record` over the first 4 us put 45 % of
-the samples in the PSP model's evaluation and another 15 % in its Jacobian and the maths library
-it calls, for the 346 MOS of the deck. The attempts so far: the co-simulated sequencer (the first
-40 clocks from 305 to 112 CPU seconds), int1 with few wide fingers (164 extracted MOS to 88),
-reltol 2e-3 with the step control (376 time points a clock to 312), KLU (120 against 115 s), and
-abstol 1e-10 with vntol 10 uV, which took 7 % fewer iterations over the 8 us and no less CPU time
-(215 against 214 s), so it was not kept.
+CI's 180 CPU-minute budget is not met, so cpu_budget stays in signoff/pending. Every figure here is
+a benchmark recorded here, not a timed test.
 
-The two views of the sequencer were compared bit for bit at tt and +0.6 V with the present
-decks on 2026-12-24: the co-simulated run is the one alone above, the transistor-level run was
-`signoff sim` of conversion_gates, and scripts/seq_compare.py compared them, as `make seq-compare`
-does. Both gave 192 ones in 256 bits (0.00 %FS) and the same first-bit time (15.0393 us), but 80
-bits differed, from bit 29 on, where the idle pattern of the half-scale input shifts phase; the
-tolerance study below found the same with one view. The transistor-level view took 74.7 CPU
-minutes (1 h 15 min of wall time) against 37.2 for the co-simulated one.
+The two views of the sequencer were last compared bit for bit with the decks of the previous
+landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
+bits differed from bit 29 on, where the idle pattern of the half-scale input shifts phase. That
+comparison was not repeated with the present decks.
 
-The tolerance study at tt and +0.6 V (before the int1 fingers were reduced) found that device
-evaluation takes 81 % of a run and the matrix 15 %. A tight run (reltol 1e-4) and the default run
-gave the same 0.00 %FS but differed in 52 of the 256 bits, and reltol 2e-3 differed from the
-tight run in 74, all from bit 36 on, because the half-scale input switches between idle patterns
-with the same mean. So no tolerance, the default included, reproduces the tight run's bits at
-this input. The mean, which the rows judge, is the same in all three. Looser tolerances without
-the step control stopped at comparator decisions (doc/failures.rst).
-
-doc/crossings.rst is from the `make crossings` run of 2026-12-24 with the present decks (17 CPU
-minutes, 7 min of wall time, 3 runs at a time). A first pass stopped dac_timing at ss transistors
-with bcs passives with the 0.5 ns step limit; the bench went back to 0.1 ns and every run then
-finished (doc/failures.rst). vg_step's peak_mv misses its 80 mV at ff transistors with wcs
-passives (81.53 mV, schematic of int1), 75.3 mV before int1's fingers were reduced. That case
-is open in signoff/pending (crossing_vg_peak), with the attempts tried on copies of the run in
-doc/failures.rst. dac_timing's figures in the table come from the CI run with the 0.5 ns limit;
-with 0.1 ns, `signoff sim` at tt gives 2.199 ns. The whole of CI was not run again with that deck
-(below).
-
-Every figure is a benchmark recorded here, not a timed test. Speed and CPU figures vary with
-the machine's load.
+doc/crossings.rst is from the `make crossings` run of 2026-12-24 on the design of commit 3e21e2b,
+with int1 extracted. vg_step at ff transistors with wcs passives now reads 44.71 mV (81.53 mV on
+the bare schematic before), so crossing_vg_peak is met and was taken off the pending list. Every
+vg_step, ota1_loop and ota2_loop crossing meets its rows. bias_start misses its 10 us at ff
+transistors, 3.0 V and 125 C (22.46 us, VCMI being the slow level), gave no figure at ss
+transistors, 3.0 V and 125 C (VCMI ends outside its band) and did not finish in 30 minutes at ss
+transistors with bcs passives. dac_timing stopped at ff transistors, 3.0 V and 125 C. These cases
+are open in signoff/pending as crossing_bias_start and crossing_dac_timing.
 
 ## Macro ports
 
@@ -166,11 +161,11 @@ and raise DVALID over an unpowered analog part.
 
 | block | file | contents |
 |---|---|---|
-| int1 | cells/int1.sp, layout/int1.py | folded-cascode OTA (PMOS input), SC CMFB, C1 with the DAC switches, C2, the C3 compensation network, reset; drawn, and simulated from its extracted layout |
-| int2 | cells/int2.sp | folded-cascode OTA, SC CMFB, C4, C5, reset |
+| int1 | cells/int1.sp, layout/int1.py | folded-cascode OTA (PMOS input), SC CMFB, C1 with the DAC switches, C2, the C3 compensation network, reset that shorts the outputs and the summing nodes; drawn, and simulated from its extracted layout |
+| int2 | cells/int2.sp | folded-cascode OTA, SC CMFB, C4, C5, reset that shorts the outputs and the summing nodes |
 | qsum | cells/qsum.sp | passive feedforward sum on unit capacitors (1 : 16 : 16) |
 | comp | cells/comp.sp | StrongARM comparator, NAND SR latch held by BIAS_EN in power-down, bit down-shifter to VDDL |
-| clkgen | cells/clkgen.sp | ACLK level shifter, non-overlapping phases with delayed copies, BIAS_EN and RST shifters |
+| clkgen | cells/clkgen.sp | ACLK level shifter, non-overlapping phases with delayed copies, each phase and its complement from matched drivers with aligned edges, LATCH held low in reset, BIAS_EN and RST shifters |
 | bias | cells/bias.sp | beta multiplier on rppd with start-up, OTA currents, VCMI, VCMO and VCMC |
 | nelka_seq | rtl/nelka_seq.sv | wake-up sequencer, clock gate and buffer for ACLK, DOUT register, synthesised onto sg13g2_stdcell |
 | macro | top/nelka_sigma.sp | connects the blocks, with estimated wire loads, in two views: the sequencer as kit transistors (nelka_sigma) or co-simulated (nelka_sigma_cosim, top/nelka_seq_cosim.sp) |
