@@ -8,14 +8,16 @@ bias_start: bias settling after BIAS_EN and after a VDDA ramp, into the integrat
 * The integrators and the sum are connected as in the macro and held in reset with their phases running,
 * because the CMFB and the switched capacitors load the references only with the clock on. The phases are
 * ideal levels scaled to VDDA with clkgen's 3 ns gap and 1.5 ns delays, and the clock starts at tclk.
-* Before tclk they rest as in power-down, with P2 and P2D high.
+* Before tclk they rest as in power-down, with P2 and P2D high. D and DB stay as the comparator leaves
+* them: its SR latch is set to D high in power-down and clkgen holds LATCH low while RST is high, so the
+* DAC moves the same plates to VREF and VSS in every P2 of the reset. A D toggling every clock, as this
+* bench once had, pumped VCMI by about 1 mV alternately each period and kicked IB1 (doc/failures.rst).
 .subckt reset_loads VDDA IB1 IB2 VCMI VCMO VCMC tclk=0
 .param tper=195.3125n
 vu1  u1  0 pulse(0 1 {tclk+3n} 0.3n 0.3n {tper/2-3.3n} {tper})
 vu1d u1d 0 pulse(0 1 {tclk+4.5n} 0.3n 0.3n {tper/2-3.3n} {tper})
 vu2  u2  0 pulse(0 1 {tclk} 0.3n 0.3n {tper/2+2.7n} {tper})
 vu2d u2d 0 pulse(0 1 {tclk+1.5n} 0.3n 0.3n {tper/2+2.7n} {tper})
-vud  ud  0 pulse(0 1 {tclk+tper/2+1n} 0.3n 0.3n {tper-0.3n} {2*tper})
 bp1   P1   0 v=v(VDDA)*v(u1)
 bp1b  P1B  0 v=v(VDDA)*(1 - v(u1))
 bp1d  P1D  0 v=v(VDDA)*v(u1d)
@@ -24,8 +26,8 @@ bp2   P2   0 v=v(VDDA)*(1 - v(u2))
 bp2b  P2B  0 v=v(VDDA)*v(u2)
 bp2d  P2D  0 v=v(VDDA)*(1 - v(u2d))
 bp2db P2DB 0 v=v(VDDA)*v(u2d)
-bd    D    0 v=v(VDDA)*v(ud)
-bdb   DB   0 v=v(VDDA)*(1 - v(ud))
+bd    D    0 v=v(VDDA)
+vdb   DB   0 0
 brst  RST  0 v=v(VDDA)
 vin   INC  0 0.6
 rinp  INC  INP 1k

@@ -83,9 +83,12 @@ cwdb DB 0 20f
 cwdl DL 0 10f
 cwaclk ACLK 0 10f
 
-* A 0.1 ns step limit: with 0.5 ns the run at ss with bcs passives stopped 2.9 ns after an ACLK
-* falling edge, as the comparator decided (doc/failures.rst).
-.tran 0.1n {tstop} {tstart} 0.1n uic
+* A 0.05 ns step limit. With 0.5 ns the run at ss with bcs passives stopped 2.9 ns after an ACLK
+* falling edge, as the comparator decided, and with 0.1 ns the run at ff, 3.0 V, 125 C with bcs
+* passives stopped with timestep too small at VREF as LATCH rose, while every node of the DAC was
+* steady (doc/failures.rst). The skew figure also moved by up to 10 ps with the integration method
+* at 0.1 ns.
+.tran 0.05n {tstop} {tstart} 0.05n uic
 
 .control
 set num_threads=1

@@ -298,8 +298,12 @@ otherwise.
    * - N9
      - bias_start's second case kept int1's old finger counts.
      - minor
-     - Both cases instantiate the present int1, int2 and qsum.
-     - bias_start at every corner.
+     - Both cases instantiate the present int1, int2 and qsum, and hold D high and DB low as the
+       comparator leaves them through reset. With D toggling every clock, as the bench first had
+       it, VCMI alternated by about 1 mV from one clock period to the next and IB1 carried 1 ns
+       spikes just over its band, which missed bias_startup at ss_cold and at three crossings
+       (doc/failures.rst).
+     - bias_start at every corner and at the crossings.
    * - N10
      - The cpu_budget reason said that a conversion ran alone, while the README said alone for
        15 minutes, and named no machine.

@@ -376,7 +376,32 @@ Bias start-up row at ss_cold after the divider change
 -----------------------------------------------------
 
 With the divider at half its resistance, bias_start read 14.61 us at ss_cold in CI. The current
-itself is within 0.01 % of its final value from 3 us on. The reading comes from single spikes of
-switching feedthrough from the clocked reset loads on IB1, about 1 ns wide and just over the 1 %
-band. The row stays open in signoff/pending, and neither the bench nor the circuit was changed
-for it.
+itself was within 0.01 % of its final value from 3 us on; the reading came from single spikes on
+IB1, about 1 ns wide and just over the 1 % band. The same deck at the crossings gave no figure at
+ss transistors, 3.0 V and 125 C (VCMI_A never inside its band), 22.46 us at ff transistors, 3.0 V
+and 125 C, and no end within 30 minutes at ss transistors with bcs passives. A rerun of the ff
+case with the references written out showed the cause: the bench toggled D and DB every clock,
+and each clock-period average of VCMI then alternated by about 1.0 mV around its mean (1.5 mV at
+ss, 3.0 V, 125 C), with VCMO and the integrator outputs following, while the macro holds D high
+through reset (the comparator's latch is set in power-down and LATCH stays low while RST is high).
+The bench now holds D and DB as the macro does. At ss_cold the row reads 5.86 us, the
+instantaneous current leaves its band last at 0.79 us, and the crossings ss_hot_lv, ff_hot_lv
+and ss_passives_bcs read 5.86, 4.30 and 4.30 us (`signoff sim` of bias_start at ss_cold and at
+each crossing, 2026-12-24, extracted int1); the ss_passives_bcs run now ends in about
+10 minutes, and why the toggling deck ran past 30 there was not looked into. Neither the
+criterion nor the circuit was changed. A first try that judged the current by its average over
+each clock period was undone once the held D showed that the spikes came from the toggling D.
+
+dac_timing stop at a crossing
+-----------------------------
+
+`make crossings` of 2026-12-24 stopped dac_timing at ff transistors, 3.0 V and 125 C with bcs
+passives with timestep too small at node vref, at 15.39 us, five clocks after the reset release.
+A rerun from its folder with the DAC nodes written out showed VREF at 1.2 V, the DAC gates off
+and the C1 bottom plates steady at that instant, with LATCH rising as the comparator decided.
+Two reruns of the same deck ran to the end: trapezoidal integration (2.63 ns of margin, 18.7 ps
+of skew) and gear with a 0.05 ns step limit (2.63 ns, 15.1 ps). Trapezoidal integration was then
+run through `signoff sim` at the sign-off corners: it stopped the same way at ss_cold (14.61 us,
+node vref), and it moved skew_ps from 9.0 to 18.1 ps at tt and from 23.6 to 33.6 ps at ff_hot
+against the gear runs of CI, so it was not kept. The deck now keeps gear and takes a 0.05 ns
+step limit; its figures at every corner come from the CI run named in the README.
