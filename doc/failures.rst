@@ -404,4 +404,11 @@ of skew) and gear with a 0.05 ns step limit (2.63 ns, 15.1 ps). Trapezoidal inte
 run through `signoff sim` at the sign-off corners: it stopped the same way at ss_cold (14.61 us,
 node vref), and it moved skew_ps from 9.0 to 18.1 ps at tt and from 23.6 to 33.6 ps at ff_hot
 against the gear runs of CI, so it was not kept. The deck now keeps gear and takes a 0.05 ns
-step limit; its figures at every corner come from the CI run named in the README.
+step limit.
+
+In the CI run of that deck (README, Run time) all three dac_timing runs were stopped by the
+sign-off's default time-out of 30 minutes, with no figure, so the rows dac_timing and skew_ps
+failed. The bench now has a 60-minute limit of its own in signoff/nelka_sigma.toml. The 0.05 ns
+step limit costs about twice the time points of 0.1 ns over the 64 reset clocks, where the bench
+measures nothing, so a step control that is tight only around the measured edges is the way to
+win that time back.

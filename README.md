@@ -30,8 +30,11 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 3e21e2b on 2026-12-24
+The figures below come from one run of .ci/run on a clean clone of commit 7ab8fe3 on 2026-12-25
 (`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise.
+That run ended SIGNOFF FAIL for nelka_sigma: all three dac_timing runs were stopped by the
+sign-off's 30-minute default time-out (see Run time), so the dac_timing and skew_ps figures below
+come from the CI run of commit 3e21e2b on 2026-12-24, with the bench's former 0.1 ns step limit.
 int1 is drawn, and every bench that uses it simulates its extracted layout (capacitance only). The
 other blocks are schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
@@ -54,11 +57,11 @@ signoff/pending lists what is not met or not built.
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
 | first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.5 | 93.1 | 92.0 | met |
 | first OTA common-mode phase margin, ota1_cm_pm (at least 45 deg) | extracted int1 | 91.2 | 91.2 | 91.1 | met |
-| second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 (see below) | 91.0 | met |
-| second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 91.0 | 91.0 (see below) | 91.1 | met |
-| bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | extracted int1 in reset | 5.27 | 14.61 | 4.49 | missed at ss_cold, in pending |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.33 | 2.66 | 2.20 | met |
-| worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1 | 9.0 | 22.8 | 23.6 | met |
+| second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
+| second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 91.0 | 91.1 | 91.1 | met |
+| bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | extracted int1 in reset | 4.88 | 5.86 | 4.30 | met |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1, CI run of 3e21e2b | 2.33 | 2.66 | 2.20 | met there, timed out in the run of 7ab8fe3 |
+| worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1, CI run of 3e21e2b | 9.0 | 22.8 | 23.6 | met there, timed out in the run of 7ab8fe3 |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
@@ -86,43 +89,36 @@ tests/faults/c3_on_outn.patch and tests/faults/int1_c3_on_c1.patch are both caug
 
 ### Run time
 
-The CI run named above took 1 h 21 min on this 8-core machine and 487 CPU minutes under
-/usr/bin/time, with eight simulations at a time and `make crossings` (three runs at a time)
-beside it for most of the run. It ended SIGNOFF FAIL, for two reasons, both mended or listed
-afterwards. ota2_loop found no operating point at ss_cold once the bias divider had half its
-former resistance, and bias_startup read 14.61 us at ss_cold against 10 us. ota2_loop now places
-the bias core and divider top with nodesets, and `signoff sim` of it at all three corners then
-read the figures in the table (90.71 deg and 91.04 deg at ss_cold, tt and ff_hot unchanged to the
-second decimal). bias_startup is in signoff/pending. A rerun of its deck at ss_cold with IB1 written out shows the
-current within 0.01 % of its final value from 3 us on, apart from single spikes of switching
-feedthrough from the clocked reset loads, about 1 ns wide and just over the 1 % band. The row
-judges the instantaneous current, and nothing was changed for it. The whole of CI was not run again after
-those two changes.
+The CI run named above, of commit 7ab8fe3, took 2 h 45 min wall and 938 CPU minutes (user and
+system) under /usr/bin/time on this 8-core machine, with eight simulations at a time. Beside it
+ran, for most of its length, `make crossings` (three runs, at the lowest priority from the 62nd
+minute), then four dac_timing crossing runs at normal priority from the 128th minute, and three
+helpers building first cuts of the model and the sequencer's bench and flow at the lowest
+priority. It exceeds CI's 120 minutes and its 180 CPU minutes, and the 60-minute target, on this
+machine.
 
-Wall time of each long run in that CI run, from its run folder, on a machine with eight or more
-runs at once:
+It ended SIGNOFF FAIL because the three dac_timing runs, now at a 0.05 ns step limit (see
+doc/failures.rst, dac_timing stop at a crossing), were stopped by the sign-off's 30-minute default
+time-out after 26 to 30 minutes of running. The bench now has a 60-minute limit of its own
+(signoff/nelka_sigma.toml). The whole of CI was not run again after that change.
+
+Wall time of each long run in that CI run, from its run folder:
 
 | run | wall time | note |
 |---|---|---|
-| conversion, 12 runs | 27 to 33 min | 391 to 413 time points a clock, sequencer co-simulated, reltol 1e-3 |
-| wakeup, 3 runs | 14 to 16 min | sequencer co-simulated, two wake-ups each |
-| dac_timing, 3 runs | 12 to 13 min | 74 clocks at a 0.1 ns step limit, from power-down |
-| seq_count, 3 runs | 6 to 8 min | sequencer as kit transistors, 2 ns step limit |
-| bias_start, 3 runs | 7 min each | real int1, int2 and qsum in reset on the references |
-| vg_step, 3 runs | 5, 16 and 5 min | from power-down through 64 reset clocks; ss_cold needed the transient fallback for its operating point |
+| conversion, 12 runs | 53 to 77 min | 392 to 413 time points a clock, sequencer co-simulated, reltol 1e-3 |
+| wakeup, 3 runs | 26 to 30 min | sequencer co-simulated, two wake-ups each |
+| dac_timing, 3 runs | stopped at 30 min | 74 clocks at a 0.05 ns step limit, from power-down |
+| seq_count, 3 runs | 14 to 16 min | sequencer as kit transistors, 2 ns step limit |
+| bias_start, 3 runs | 12 to 13 min | real int1, int2 and qsum in reset on the references |
+| vg_step, 3 runs | 10, 22 and 8 min | from power-down through 64 reset clocks; ss_cold needed the transient fallback for its operating point |
+| faults, vg_step under c3_on_outn at 3 corners | 19 min | |
 
-The CPU time of single runs was measured on the same machine earlier the same day, two
-conversions at a time beside up to four other runs: a conversion at tt took 24.1 CPU minutes at
-reltol 1e-3 with xtrtol 7 (391 time points a clock) and 20.4 minutes with xtrtol 10 (340 a clock).
-Both gave 192 ones in 256 bits (0.00 %FS) and 4 bits differed (bits 72, 73, 78 and 79 after
-DVALID). xtrtol 10 was not kept, because one run cannot show that every corner and sample finishes
-with the same figures. Compared with the decks of the last landing, reltol went back from 2e-3 to
-1e-3 (doc/failures.rst, wake-up count slip), which costs time points, while the comparator now
-rests through the 64 reset clocks and DL is loaded by one gate input instead of a flip-flop.
-A CPU figure is only compared with one from the same machine and the same run.
-
-CI's 180 CPU-minute budget is not met, so cpu_budget stays in signoff/pending. Every figure here is
-a benchmark recorded here, not a timed test.
+A conversion at tt took about 48 CPU minutes in this run (ps at the end of the run, eight
+simulations at a time). The CI run of 3e21e2b on 2026-12-24 took 1 h 21 min and 487 CPU minutes
+on another 8-core machine, and CPU figures are only compared within one machine and one run.
+CI's 180 CPU-minute budget is not met, so cpu_budget stays in signoff/pending. Every figure here
+is a benchmark recorded here, not a timed test.
 
 The two views of the sequencer were last compared bit for bit with the decks of the previous
 landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
