@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DCIN ?= 0.6
 STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all setup seq unit signoff test main clean crossings
+.PHONY: all setup seq unit signoff test main clean crossings model
 
 all: seq layout
 
@@ -60,6 +60,11 @@ layout:
 
 layout-png: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_png.py
+
+# BEHAVIOURAL MODEL
+# Verilates model/nelka_model.sv into build/model. It is not part of test yet.
+model:
+	$(PYTHON) scripts/model_run.py --build-only
 
 # SEQUENCER VIEWS
 # One conversion at tt with each view of the sequencer, then the bits after DVALID compared. The

@@ -35,7 +35,8 @@ The figures below come from one run of .ci/run on a clean clone of commit 3e21e2
 int1 is drawn, and every bench that uses it simulates its extracted layout (capacitance only). The
 other blocks are schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
-at 125 C at every corner. The model does not exist yet, so there is no SNDR figure.
+at 125 C at every corner. The behavioural model (doc/model.rst) does not yet take its parameters from
+block runs, so there is no SNDR figure.
 signoff/pending lists what is not met or not built.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
@@ -186,6 +187,7 @@ IHP SG13G2 kit in $PDK_ROOT come with the machine):
 | `make layout-png` | writes doc/int1_layout.png from that GDS |
 | `make seq-compare` | one conversion at tt with each view of the sequencer, and the 256 bits compared (about an hour) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, written to doc/crossings.rst |
+| `make model` | builds the behavioural model into build/model with Verilator (doc/model.rst), which the unit tests also build on their own |
 
  The project needs
 `signoff`, the sign-off command installed on the machine. Only its verdict SIGNOFF PASS (the last
