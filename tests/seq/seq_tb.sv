@@ -68,8 +68,8 @@ module seq_tb;
   endfunction
 
   // DELTA-SIGMA LOOP
-  // The comparator decides on the falling edge of ACLK. While the loop is in reset, DL keeps a random
-  // level, so the register is checked through the reset count as well.
+  // The comparator decides on the falling edge of ACLK. While the loop is in reset, DL takes a random
+  // level at each ACLK fall, so the register is checked through the reset count as well.
   real w1 = 0.0;
   real w2 = 0.0;
   bit  decisions[$];                              // since the loop left reset
