@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in make ngspice yosys iverilog klayout magic netgen signoff; do
+for tool in make ngspice yosys iverilog verilator openroad klayout magic netgen signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -196,7 +196,7 @@ The sequencer logic has its own testbenches in tests/seq, apart from the analog 
 `python3 scripts/seq_bench.py` builds the netlist (`make seq`), runs the three benches below and
 prints the sum of their failures as its last line (`failures = N`). It exits 1 when there are
 failures and 2 when a tool is missing or a bench does not finish. It also needs Verilator 5,
-which `make setup` does not check.
+which `make setup` checks for.
 
 | bench | simulator | design | checks |
 |---|---|---|---|
