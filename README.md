@@ -126,14 +126,15 @@ landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-
 bits differed from bit 29 on, where the idle pattern of the half-scale input shifts phase. That
 comparison was not repeated with the present decks.
 
-doc/crossings.rst is from the `make crossings` run of 2026-12-24 on the design of commit 3e21e2b,
-with int1 extracted. vg_step at ff transistors with wcs passives now reads 44.71 mV (81.53 mV on
-the bare schematic before), so crossing_vg_peak is met and was taken off the pending list. Every
-vg_step, ota1_loop and ota2_loop crossing meets its rows. bias_start misses its 10 us at ff
-transistors, 3.0 V and 125 C (22.46 us, VCMI being the slow level), gave no figure at ss
-transistors, 3.0 V and 125 C (VCMI ends outside its band) and did not finish in 30 minutes at ss
-transistors with bcs passives. dac_timing stopped at ff transistors, 3.0 V and 125 C. These cases
-are open in signoff/pending as crossing_bias_start and crossing_dac_timing.
+doc/crossings.rst is from the `make crossings` run of 2026-12-25 on the design of commit 7ab8fe3,
+with int1 extracted. Its own dac_timing runs were stopped at the lowest priority beside CI, so
+dac_timing ran again alone with the same configuration (`signoff sim crossings/crossings.toml
+dac_timing -j 4`), and its run folders took their place before the report was written. Every
+crossing meets its rows, except the stretch row ota1_charge, which is missed at the sign-off
+corners too. bias_start reads 5.86, 4.30, 5.27 and 4.30 us at ss_hot_lv, ff_hot_lv,
+ff_passives_wcs and ss_passives_bcs, now that the bench holds D as the macro does in reset
+(doc/failures.rst), and dac_timing reads 2.28 to 3.89 ns of margin and 13.3 to 23.6 ps of skew
+with its 0.05 ns step limit. crossing_bias_start and crossing_dac_timing are off the pending list.
 
 ## Macro ports
 
