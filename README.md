@@ -100,7 +100,7 @@ machine.
 
 It ended SIGNOFF FAIL because the three dac_timing runs, now at a 0.05 ns step limit (see
 doc/failures.rst, dac_timing stop at a crossing), were stopped by the sign-off's 30-minute default
-time-out after 26 to 30 minutes of running. The bench now has a 60-minute limit of its own
+time-out after 30 minutes of running. The bench now has a 60-minute limit of its own
 (signoff/nelka_sigma.toml). With it, `signoff sim` of dac_timing at tt ran to its end in
 43 minutes, beside the last CI runs and the crossing runs for most of it, and read 2.33 ns and
 9.3 ps (2.33 ns and 9.0 ps at 0.1 ns in the CI run of 3e21e2b). The whole of CI was not run again after that change.
