@@ -58,13 +58,19 @@ def check_root(root):
 
 # STEPS
 
-def step(command, log, what):
-    """Runs a build step with its output in log, and fails with the log's end when it does not finish."""
+def run_logged(command, log, what):
+    """Runs a command with its output in log."""
     try:
         result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise BenchError(f"{what}: cannot start {command[0]} ({error.strerror})")
     log.write_text(result.stdout)
+    return result
+
+
+def step(command, log, what):
+    """Runs a build step with its output in log, and fails with the log's end when it does not finish."""
+    result = run_logged(command, log, what)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-20:])
         raise BenchError(f"{what} failed (status {result.returncode}, log {log}):\n{tail}")
@@ -72,11 +78,7 @@ def step(command, log, what):
 
 def simulate(command, log, what):
     """Runs a bench and returns its failure count and its own lines. A bench that stops early fails."""
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise BenchError(f"{what}: cannot start {command[0]} ({error.strerror})")
-    log.write_text(result.stdout)
+    result = run_logged(command, log, what)
     lines = [line for line in result.stdout.splitlines()
              if not line.startswith("- ") and "$finish called" not in line]
     counts = [int(match.group(1)) for match in map(FAILURES.match, lines) if match]
