@@ -83,15 +83,38 @@ cwdb DB 0 20f
 cwdl DL 0 10f
 cwaclk ACLK 0 10f
 
-* A 0.05 ns step limit. With 0.5 ns the run at ss with bcs passives stopped 2.9 ns after an ACLK
-* falling edge, as the comparator decided, and with 0.1 ns the run at ff, 3.0 V, 125 C with bcs
-* passives stopped with timestep too small at VREF as LATCH rose, while every node of the DAC was
-* steady (doc/failures.rst). The skew figure also moved by up to 10 ps with the integration method
-* at 0.1 ns.
-.tran 0.05n {tstop} {tstart} 0.05n uic
+* STEP CONTROL
+* The deck takes the whole-macro decks' step control instead of a fixed step limit. Each P1, ACLK
+* and LATCH edge posts a breakpoint through an ADC and DAC bridge pair, and the comparator's, the
+* bit's and the ACLK level shifter's differential voltages are copied onto 1 pF through ideal
+* sources, so the step stays short where a latch regenerates and at every phase edge. A fixed
+* 0.05 ns limit also ran through, but it held over the 64 reset clocks as well and took several
+* times the CPU time (doc/failures.rst). Nothing here loads the circuit.
+abrk_p1 [P1] [brk_p1] brk_vdda
+abrk_aclk [ACLK] [brk_aclk] brk_vddl
+abrk_lat [LATCH] [brk_lat] brk_vdda
+abrk_out [brk_p1 brk_aclk brk_lat] [brk_p1_a brk_aclk_a brk_lat_a] brk_dac
+rbrk_p1 brk_p1_a 0 1meg
+rbrk_aclk brk_aclk_a 0 1meg
+rbrk_lat brk_lat_a 0 1meg
+.model brk_vdda adc_bridge(in_low=0.3 in_high={vdd-0.3} rise_delay=1p fall_delay=1p)
+.model brk_vddl adc_bridge(in_low=0.3 in_high={vddl-0.3} rise_delay=1p fall_delay=1p)
+.model brk_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)
+esop sop 0 xcomp.op xcomp.on 1
+csop sop 0 1p
+esxp sxp 0 xcomp.xp xcomp.xn 1
+csxp sxp 0 1p
+esdd sdd 0 D DB 1
+csdd sdd 0 1p
+essh ssh 0 xclk.sh xclk.shb 1
+cssh ssh 0 1p
+
+.tran 2n {tstop} {tstart} 10n uic
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 once an XSPICE device is present. xtrtol keeps the default.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

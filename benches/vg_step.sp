@@ -145,7 +145,9 @@ save v(p1) v(p1d) v(p2) v(p2d) v(vgp) v(vgn) v(outp) v(outn) v(cms) v(inp) v(inn
 * found no point at ss_cold with C3 on the wrong output (the c3_on_outn fault).
 optran 1 1 1 10n 10u 0
 print tstop > vg_step.stop
-tran 0.1n $&tstop 0 0.5n
+* The truncation error sets the step at each phase edge, so the limit between edges is 10 ns. With a
+* 0.5 ns limit the run at tt read peak_mv 0.11 mV higher and took 1.4 times the CPU time.
+tran 2n $&tstop 0 10n
 
 * CAPACITORS AT THIS CORNER
 * Read from unit devices of the bench once the run has set them up, so that the charge figures follow

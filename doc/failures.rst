@@ -412,3 +412,31 @@ failed. The bench now has a 60-minute limit of its own in signoff/nelka_sigma.to
 step limit costs about twice the time points of 0.1 ns over the 64 reset clocks, where the bench
 measures nothing, so a step control that is tight only around the measured edges is the way to
 win that time back.
+
+CI over its 120 minutes with the 0.05 ns dac_timing deck
+--------------------------------------------------------
+
+With the 60-minute limit, CI on the landing machine ran past its 120 minutes. On this machine a
+conversion cut to its first 110 clocks took 769 CPU seconds at tt with four runs at a time, so the
+twelve conversions alone fill two rounds of the eight cores, and the three dac_timing runs at
+0.05 ns, of about 40 minutes each, came after them.
+
+dac_timing now takes the step control of the whole-macro decks (breakpoints at every P1, ACLK
+and LATCH edge, and the comparator's, the bit's and the ACLK shifter's differential voltages on
+1 pF) with a 10 ns limit between edges. On a copy of the tt run folder it took 556 CPU seconds,
+with 25,201 time points, and `signoff sim` at tt read the same 2.285 ns of margin and 8.5 ps of
+skew, against 2.335 ns and 9.3 ps at 0.05 ns. At the four crossings, ff_hot_lv among them, every
+run finished, with 2.23 to 3.84 ns of margin and 13.3 to 29.2 ps of skew (doc/crossings.rst). The
+skew at ss_hot_lv went from 23.6 to 29.2 ps, so the skew figure still depends on the step control
+by several picoseconds. A 0.5 ns limit with the same control took 708 CPU seconds at tt and read
+2.290 ns and 8.8 ps.
+
+vg_step went from a 0.5 ns to a 10 ns limit between edges on the same grounds. Its peak_mv at tt
+moved from 42.74 to 42.63 mV (`signoff sim` and a copy of the run folder alike), and the copy
+took 385 CPU seconds against 531, three runs at a time.
+The same deck with breakpoints at the P1, P2 and ACLK edges read 42.70 mV in 447 seconds.
+
+What was tried on the conversion deck, on copies of a CI run folder cut to 110 clocks at tt, four
+at a time: xtrtol 10 took 12% less CPU, and the deck without the latch probes 22% less, both with
+the same bits, but xtrtol 10 without the probes stopped with timestep too small at 21.1 us. The
+conversion deck is unchanged.
