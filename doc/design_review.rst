@@ -276,7 +276,9 @@ otherwise.
      - serious
      - wakeup co-simulates the sequencer, and seq_count keeps a short transistor-level run of it.
        DL is loaded by one kit gate input. The comparator rests precharged through reset.
-       xtrtol 10 was tried at tt and not kept (README, Run time).
+       dac_timing and vg_step take the whole-macro step control with a 10 ns limit between
+       edges. xtrtol 10 and a conversion deck without the latch probes were tried on cuts at tt
+       and not kept (doc/failures.rst).
      - CI's wall and CPU time in the README. cpu_budget stays in signoff/pending.
    * - N6
      - `make main` stopped on a clean clone because the int1 layout was not built.

@@ -439,4 +439,5 @@ The same deck with breakpoints at the P1, P2 and ACLK edges read 42.70 mV in 447
 What was tried on the conversion deck, on copies of a CI run folder cut to 110 clocks at tt, four
 at a time: xtrtol 10 took 12% less CPU, and the deck without the latch probes 22% less, both with
 the same bits, but xtrtol 10 without the probes stopped with timestep too small at 21.1 us. The
-conversion deck is unchanged.
+conversion deck is unchanged. With the two changed decks, CI on a clean clone took 1 h 56 min and
+817 CPU minutes on this machine (README, Run time), 4 minutes inside its 120.

@@ -30,17 +30,14 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 7ab8fe3 on 2026-12-25
-(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), unless a row says otherwise.
-That run ended SIGNOFF FAIL for nelka_sigma: all three dac_timing runs were stopped by the
-sign-off's 30-minute default time-out (see Run time), so the dac_timing and skew_ps figures below
-come from the CI run of commit 3e21e2b on 2026-12-24, with the bench's former 0.1 ns step limit.
-int1 is drawn, and every bench that uses it simulates its extracted layout (capacitance only). The
-other blocks are schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
-at 125 C at every corner. The behavioural model (doc/model.rst) does not yet take its parameters from
-block runs, so there is no SNDR figure.
-signoff/pending lists what is not met or not built.
+The figures below come from one run of .ci/run on a clean clone of commit 0438b04 on 2026-12-25
+(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml). It ended SIGNOFF PASS for int1
+and SIGNOFF OPEN for nelka_sigma, with every failing item on the pending list. int1 is drawn, and
+every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
+schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
+and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at every
+corner. The behavioural model (doc/model.rst) does not yet take its parameters from block runs,
+so there is no SNDR figure. signoff/pending lists what is not met or not built.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -53,7 +50,7 @@ signoff/pending lists what is not met or not built.
 | wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
 | the same with the sequencer as kit transistors, wakeup_gates (own row, at most 20 us, exact count) | schematic (sequencer and clkgen) | 12.94 | 12.94 | 12.94 | met |
 | worst reference error at DVALID, ref_err_mv (own row, at most 5 mV) | extracted int1 | 1.69 | 1.12 | 2.24 | met |
-| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.7 | 31.3 | 51.6 | met |
+| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.6 | 31.3 | 51.5 | met |
 | first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 10.9 | 10.9 | 10.8 | missed, gates nothing |
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
 | first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.5 | 93.1 | 92.0 | met |
@@ -61,8 +58,8 @@ signoff/pending lists what is not met or not built.
 | second integrator loop phase margin, ota2_pm (at least 60 deg) | schematic | 90.8 | 90.7 | 91.0 | met |
 | second OTA common-mode phase margin, ota2_cm_pm (at least 45 deg) | schematic | 91.0 | 91.1 | 91.1 | met |
 | bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | extracted int1 in reset | 4.88 | 5.86 | 4.30 | met |
-| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1, CI run of 3e21e2b | 2.33 | 2.66 | 2.20 | met there, timed out in the run of 7ab8fe3 |
-| worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1, CI run of 3e21e2b | 9.0 | 22.8 | 23.6 | met there, timed out in the run of 7ab8fe3 |
+| bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.29 | 2.59 | 2.17 | met |
+| worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1 | 8.5 | 19.6 | 24.2 | met |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 | SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
 
@@ -74,11 +71,11 @@ run). powerdown idd_ua adds the supply of the fixture's CLK and PD buffers and o
 (idd_driver_ua, 0.147 uA at ff_hot) to VDDA and VDDL, so it errs on the safe side.
 
 vg_step prints the summing-node common-mode kick at the P2 edge and from the P2D edge beside its
-peak: cm_kick_p2_mv is 9.3, 7.7 and 9.6 mV and cm_kick_p2d_mv 24.4, 18.2 and 33.2 mV at tt, ss_cold
+peak: cm_kick_p2_mv is 9.1, 7.7 and 9.6 mV and cm_kick_p2d_mv 24.4, 18.2 and 33.2 mV at tt, ss_cold
 and ff_hot. With the phase complements one inverter late, the P2 kick read 21.3 mV at tt
 (`signoff sim` of the same bench before the new phase drivers). Both block benches, vg_step and
-dac_timing, now start in power-down and run the macro's 64 reset clocks before they measure, with
-no clamp on any reference. At DVALID the references sit within 2.24 mV of the level they settle at
+dac_timing, start in power-down and run the macro's 64 reset clocks before they measure, with no
+clamp on any reference. At DVALID the references sit within 2.24 mV of the level they settle at
 in conversion, because the integrators' reset no longer draws on them.
 
 int1 passes DRC with no violation and LVS, and its extraction passes int1_k1 (signoff/int1.toml,
@@ -90,38 +87,30 @@ tests/faults/c3_on_outn.patch and tests/faults/int1_c3_on_c1.patch are both caug
 
 ### Run time
 
-The CI run named above, of commit 7ab8fe3, took 2 h 45 min wall and 938 CPU minutes (user and
-system) under /usr/bin/time on this 8-core machine, with eight simulations at a time. Beside it
-ran, for most of its length, `make crossings` (three runs, at the lowest priority from the 62nd
-minute), then four dac_timing crossing runs at normal priority from the 128th minute, and three
-helpers building first cuts of the model and the sequencer's bench and flow at the lowest
-priority. It exceeds CI's 120 minutes and its 180 CPU minutes, and the 60-minute target, on this
-machine.
-
-It ended SIGNOFF FAIL because the three dac_timing runs, now at a 0.05 ns step limit (see
-doc/failures.rst, dac_timing stop at a crossing), were stopped by the sign-off's 30-minute default
-time-out after 30 minutes of running. The bench now has a 60-minute limit of its own
-(signoff/nelka_sigma.toml). With it, `signoff sim` of dac_timing at tt ran to its end in
-43 minutes, beside the last CI runs and the crossing runs for most of it, and read 2.33 ns and
-9.3 ps (2.33 ns and 9.0 ps at 0.1 ns in the CI run of 3e21e2b). The whole of CI was not run again after that change.
+The CI run named above took 1 h 56 min wall (6966 s) and 817 CPU minutes (user and system) under
+/usr/bin/time on this 8-core machine, with nothing else running and eight simulations at a time.
+`signoff run` on nelka_sigma took 105 minutes for its benches and 9 minutes for the planted
+fault. This is inside CI's 120 minutes on this machine by 4 minutes only, and far over the
+60-minute target and the 180 CPU-minute budget, so cpu_budget stays in signoff/pending.
 
 Wall time of each long run in that CI run, from its run folder:
 
 | run | wall time | note |
 |---|---|---|
-| conversion, 12 runs | 53 to 77 min | 392 to 413 time points a clock, sequencer co-simulated, reltol 1e-3 |
-| wakeup, 3 runs | 26 to 30 min | sequencer co-simulated, two wake-ups each |
-| dac_timing, 3 runs | stopped at 30 min | 74 clocks at a 0.05 ns step limit, from power-down |
-| seq_count, 3 runs | 14 to 16 min | sequencer as kit transistors, 2 ns step limit |
-| bias_start, 3 runs | 12 to 13 min | real int1, int2 and qsum in reset on the references |
-| vg_step, 3 runs | 10, 22 and 8 min | from power-down through 64 reset clocks; ss_cold needed the transient fallback for its operating point |
-| faults, vg_step under c3_on_outn at 3 corners | 19 min | |
+| conversion, 12 runs | 44 to 60 min | 392 to 413 time points a clock, sequencer co-simulated; eight at a time, then four |
+| wakeup, 3 runs | 23 to 26 min | sequencer co-simulated, two wake-ups each |
+| bias_start, 3 runs | 9 to 10 min | real int1, int2 and qsum in reset on the references |
+| seq_count, 3 runs | 9 to 10 min | sequencer as kit transistors, 2 ns step limit |
+| dac_timing, 3 runs | 6 to 7 min | whole-macro step control, 10 ns between edges |
+| vg_step, 3 runs | 4 to 16 min | 10 ns between edges; the operating point needs the transient fallback at tt and ss_cold, and ss_cold is the slowest |
+| faults, vg_step under c3_on_outn at 3 corners | 9 min | after the benches, three runs at a time |
 
-A conversion at tt took about 48 CPU minutes in this run (ps at the end of the run, eight
-simulations at a time). The CI run of 3e21e2b on 2026-12-24 took 1 h 21 min and 487 CPU minutes
-on another 8-core machine, and CPU figures are only compared within one machine and one run.
-CI's 180 CPU-minute budget is not met, so cpu_budget stays in signoff/pending. Every figure here
-is a benchmark recorded here, not a timed test.
+The twelve conversions set CI's length: they fill the eight cores twice, and the planted fault
+runs after them. A conversion cut to its first 110 clocks took 769 CPU seconds at tt with four
+runs at a time (doc/failures.rst). dac_timing took 40 to 60 minutes a run with its former
+0.05 ns step limit and now takes 6 to 7, which brought CI back under 120 minutes here; the run of
+7ab8fe3 before it took 2 h 45 min with other work beside it. CPU figures are only compared within
+one machine and one run. Every figure here is a benchmark recorded here, not a timed test.
 
 The two views of the sequencer were last compared bit for bit with the decks of the previous
 landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
@@ -129,14 +118,13 @@ bits differed from bit 29 on, where the idle pattern of the half-scale input shi
 comparison was not repeated with the present decks.
 
 doc/crossings.rst is from the `make crossings` run of 2026-12-25 on the design of commit 7ab8fe3,
-with int1 extracted. Its own dac_timing runs were stopped at the lowest priority beside CI, so
-dac_timing ran again alone with the same configuration (`signoff sim crossings/crossings.toml
-dac_timing -j 4`), and its run folders took their place before the report was written. Every
-crossing meets its rows, except the stretch row ota1_charge, which is missed at the sign-off
-corners too. bias_start reads 5.86, 4.30, 5.27 and 4.30 us at ss_hot_lv, ff_hot_lv,
-ff_passives_wcs and ss_passives_bcs, now that the bench holds D as the macro does in reset
-(doc/failures.rst), and dac_timing reads 2.28 to 3.89 ns of margin and 13.3 to 23.6 ps of skew
-with its 0.05 ns step limit. crossing_bias_start and crossing_dac_timing are off the pending list.
+with int1 extracted. vg_step and dac_timing were run again at the four crossings with the decks
+of commit 0438b04 (`signoff sim crossings/crossings.toml vg_step -j 4`, and the same for
+dac_timing), and their run folders took the place of the earlier ones before the report was
+written. Every crossing meets its rows, except the stretch row ota1_charge, which is missed at the
+sign-off corners too. bias_start reads 5.86, 4.30, 5.27 and 4.30 us at ss_hot_lv, ff_hot_lv,
+ff_passives_wcs and ss_passives_bcs, vg_step 37.5 to 44.7 mV, and dac_timing 2.23 to 3.84 ns of
+margin and 13.3 to 29.2 ps of skew.
 
 ## Macro ports
 
@@ -188,8 +176,7 @@ IHP SG13G2 kit in $PDK_ROOT come with the machine):
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, written to doc/crossings.rst |
 | `make model` | builds the behavioural model into build/model with Verilator (doc/model.rst), which the unit tests also build on their own |
 
- The project needs
-`signoff`, the sign-off command installed on the machine. Only its verdict SIGNOFF PASS (the last
+The project needs `signoff`, the sign-off command installed on the machine. Only its verdict SIGNOFF PASS (the last
 line of `signoff run`) is signed off. SIGNOFF OPEN means that every item still failing is on
 the pending list, signoff/pending, which CI prints.
 
