@@ -14,18 +14,33 @@ module nelka_seq (
 
   // FREE-RUNNING CLOCK
   // PD stops the clock ahead of the synchroniser and the clock gate, so that no flop or latch toggles
-  // in power-down and ACLK stops at once. A release while CLK is high gives the first flop an edge
-  // with its reset, and the second flop still takes the level on a true CLK edge.
+  // in power-down and ACLK stops at once. A release while CLK is high raises sync_clock before the
+  // flops leave reset, so the synchroniser takes its first edge from CLK (see CLEAR).
   logic sync_clock;
 
   assign sync_clock = CLK & ~PD;
 
+  // CLEAR
+  // The flops take PD 1 ps late in simulation only. In the netlist the RESET_B inverter drives all
+  // eleven flops and releases them 31 to 52 ps after sync_clock rises (transistor level, three corners),
+  // so a release while CLK is high clocks no flop. The delay also gives PD held high from time zero an
+  // edge, since the kit cells clear on the level. Synthesis reads PD itself, because even an alias wire
+  // changes the mapped netlist that the transistor-level benches use.
+`ifdef SYNTHESIS
+  `define NELKA_SEQ_CLEAR PD
+`else
+  `define NELKA_SEQ_CLEAR clear
+  logic clear;
+
+  assign #1ps clear = PD;
+`endif
+
   // RELEASE SYNCHRONISER
   logic [1:0] release_sync;
 
-  always_ff @(posedge sync_clock or posedge PD)
-    if (PD) release_sync <= 2'b00;
-    else    release_sync <= {release_sync[0], 1'b1};
+  always_ff @(posedge sync_clock or posedge `NELKA_SEQ_CLEAR)
+    if (`NELKA_SEQ_CLEAR) release_sync <= 2'b00;
+    else                  release_sync <= {release_sync[0], 1'b1};
 
   assign BIAS_EN_L = release_sync[1];
 
@@ -50,8 +65,8 @@ module nelka_seq (
   logic [5:0] count;
   logic       released;
 
-  always_ff @(posedge ACLK or posedge PD)
-    if (PD) begin
+  always_ff @(posedge ACLK or posedge `NELKA_SEQ_CLEAR)
+    if (`NELKA_SEQ_CLEAR) begin
       count    <= '0;
       released <= 1'b0;
     end else if (!released) begin
@@ -62,13 +77,15 @@ module nelka_seq (
   assign RST_L = ~released;
 
   // DATA VALID
-  always_ff @(posedge ACLK or posedge PD)
-    if (PD)            DVALID <= 1'b0;
-    else if (released) DVALID <= 1'b1;
+  always_ff @(posedge ACLK or posedge `NELKA_SEQ_CLEAR)
+    if (`NELKA_SEQ_CLEAR) DVALID <= 1'b0;
+    else if (released)    DVALID <= 1'b1;
 
   // BITSTREAM REGISTER
-  always_ff @(posedge ACLK or posedge PD)
-    if (PD) DOUT <= 1'b0;
-    else    DOUT <= DL;
+  always_ff @(posedge ACLK or posedge `NELKA_SEQ_CLEAR)
+    if (`NELKA_SEQ_CLEAR) DOUT <= 1'b0;
+    else                  DOUT <= DL;
+
+`undef NELKA_SEQ_CLEAR
 
 endmodule

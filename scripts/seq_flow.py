@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Run the stock OpenROAD flow on the sequencer and print its slack and violation figures."""
+"""Run the stock OpenROAD flow on the sequencer and print its slack and violation figures.
+
+violations is the detailed router's DRC count in the final routing. Timing and electrical
+violations are printed apart. Exits 1 when a tool, a report or a report section is missing or the
+flow fails."""
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -13,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "seq" / "config.mk"
 DEFAULT_OUT = ROOT / "build" / "seq_flow"
+SIGNOFF_OUT = "flow"  # under $SIGNOFF_DIR
 PLATFORM = "ihp-sg13g2"
 DESIGN = "nelka_seq"
 VARIANT = "base"
@@ -28,6 +34,8 @@ COUNTS = (
     ("max cap", "max_cap_violation_count", "max cap violation count"),
     ("max fanout", "max_fanout_violation_count", "max fanout violation count"),
 )
+TIMING = ("setup", "hold")
+ROUTE_METRIC = "detailedroute__route__drc_errors"
 
 SECTION = re.compile(r"^=+\n(finish [^\n]*)\n-+\n", re.MULTILINE)
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
@@ -101,19 +109,40 @@ def parse_finish_report(text):
     return {
         "setup_slack_ns": worst_slack(sections, "report_checks -path_delay max"),
         "hold_slack_ns": worst_slack(sections, "report_checks -path_delay min"),
-        "violations": sum(counts.values()),
+        "timing_violations": sum(count for kind, count in counts.items() if kind in TIMING),
+        "electrical_violations": sum(count for kind, count in counts.items() if kind not in TIMING),
         "counts": counts,
     }
 
 
 # DETAILED ROUTING DRC
-# The router leaves its DRC report empty when the layout is clean.
+# The router leaves its DRC report empty when the routing is clean, so its own metric of the last
+# iteration must agree before an empty report counts as clean.
 
 def parse_drc_report(text):
     count = sum(1 for line in text.splitlines() if line.startswith("violation type:"))
     if text.strip() and not count:
         raise FlowError("the routing DRC report is not empty but lists no 'violation type:' entry")
     return count
+
+
+def parse_route_metric(text):
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"the routing metrics are not JSON ({error})") from None
+    value = metrics.get(ROUTE_METRIC) if isinstance(metrics, dict) else None
+    if not isinstance(value, int) or value < 0:
+        raise FlowError(f"the routing metrics give no count {ROUTE_METRIC}")
+    return value
+
+
+def route_violations(report_text, metric_text):
+    listed = parse_drc_report(report_text)
+    counted = parse_route_metric(metric_text)
+    if listed != counted:
+        raise FlowError(f"the routing DRC report lists {listed} violations and the router counted {counted}")
+    return listed
 
 
 # FLOW RUN
@@ -136,6 +165,8 @@ def clear_work_folder(out):
 
 
 def run_flow(out, cores):
+    if shutil.which("make") is None:
+        raise FlowError("make not found on PATH")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME is not set to an OpenROAD-flow-scripts flow folder")
@@ -158,15 +189,25 @@ def report_folder(out):
     return out / "reports" / PLATFORM / DESIGN / VARIANT
 
 
+def log_folder(out):
+    return out / "logs" / PLATFORM / DESIGN / VARIANT
+
+
+def default_out():
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    return Path(signoff_dir) / SIGNOFF_OUT if signoff_dir else DEFAULT_OUT
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="flow work folder (WORK_HOME)")
+    parser.add_argument("--out", type=Path, help="flow work folder, WORK_HOME (default $SIGNOFF_DIR/flow, "
+                        "else build/seq_flow)")
     parser.add_argument("--cores", type=int, default=1, help="threads for OpenROAD")
     parser.add_argument("--parse-only", action="store_true", help="read the reports of an earlier run")
     args = parser.parse_args(argv)
     if args.cores < 1:
         parser.error("--cores must be at least 1")
-    out = args.out.resolve()
+    out = (args.out or default_out()).resolve()
 
     try:
         if not args.parse_only:
@@ -175,7 +216,8 @@ def main(argv=None):
             print(f"flow run time: {time.monotonic() - start:.0f} s", file=sys.stderr)
         reports = report_folder(out)
         figures = parse_finish_report(read_report(reports / "6_finish.rpt"))
-        drc = parse_drc_report(read_report(reports / "5_route_drc.rpt"))
+        violations = route_violations(read_report(reports / "5_route_drc.rpt"),
+                                      read_report(log_folder(out) / "5_2_route.json"))
     except FlowError as error:
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1
@@ -183,9 +225,10 @@ def main(argv=None):
     breakdown = ", ".join(f"{kind} {count}" for kind, count in figures["counts"].items())
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.2f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.2f}")
-    print(f"violations = {figures['violations']}")
-    print(f"violations by kind at both corners: {breakdown}")
-    print(f"drc_violations = {drc}")
+    print(f"violations = {violations}")
+    print(f"timing_violations = {figures['timing_violations']}")
+    print(f"electrical_violations = {figures['electrical_violations']}")
+    print(f"timing and electrical violations at both corners: {breakdown}")
     return 0
 
 

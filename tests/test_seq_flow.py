@@ -23,7 +23,8 @@ def test_good_report():
     figures = parse_case("good.rpt")
     assert figures["setup_slack_ns"] == pytest.approx(48.90)
     assert figures["hold_slack_ns"] == pytest.approx(0.13)
-    assert figures["violations"] == 0
+    assert figures["timing_violations"] == 0
+    assert figures["electrical_violations"] == 0
     assert list(figures["counts"]) == ["setup", "hold", "max slew", "max cap", "max fanout"]
 
 
@@ -39,7 +40,7 @@ def test_garbled_slack():
 
 # VARIANTS OF THE GOOD CASE
 
-def test_violations_are_summed():
+def test_timing_and_electrical_apart():
     text = good_text().replace("0.13   slack (MET)", "-0.02   slack (VIOLATED)")
     text = text.replace("hold violation count 0", "hold violation count 1")
     text = text.replace("max fanout violation count 0", "max fanout violation count 2")
@@ -47,7 +48,9 @@ def test_violations_are_summed():
     assert figures["hold_slack_ns"] == pytest.approx(-0.02)
     assert figures["counts"]["hold"] == 1
     assert figures["counts"]["max fanout"] == 2
-    assert figures["violations"] == 3
+    assert figures["timing_violations"] == 1
+    assert figures["electrical_violations"] == 2
+    assert "violations" not in figures
 
 
 def test_slack_against_its_verdict():
@@ -107,3 +110,61 @@ def test_drc_two():
 def test_drc_garbled():
     with pytest.raises(seq_flow.FlowError, match="no 'violation type:' entry"):
         seq_flow.parse_drc_report("Short between net12 and net15\n")
+
+
+# ROUTER METRIC
+
+def metric(count):
+    return '{"detailedroute__route__drc_errors__iter:0": 16, "detailedroute__route__drc_errors": %d}' % count
+
+
+def test_route_clean():
+    assert seq_flow.route_violations("", metric(0)) == 0
+
+
+def test_route_two():
+    assert seq_flow.route_violations((CASES / "drc_two.rpt").read_text(), metric(2)) == 2
+
+
+def test_empty_report_against_metric():
+    with pytest.raises(seq_flow.FlowError, match="lists 0 violations and the router counted 3"):
+        seq_flow.route_violations("", metric(3))
+
+
+def test_metric_missing():
+    with pytest.raises(seq_flow.FlowError, match="no count detailedroute__route__drc_errors"):
+        seq_flow.route_violations("", '{"detailedroute__route__drc_errors__iter:0": 16}')
+
+
+def test_metric_not_json():
+    with pytest.raises(seq_flow.FlowError, match="not JSON"):
+        seq_flow.route_violations("", "drc_errors 0")
+
+
+# COMMAND BENCH
+
+def test_work_folder_under_signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert seq_flow.default_out() == tmp_path / "flow"
+
+
+def test_work_folder_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert seq_flow.default_out() == seq_flow.DEFAULT_OUT
+
+
+def test_no_flow_home(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert seq_flow.main(["--out", str(tmp_path / "flow")]) == 1
+    captured = capsys.readouterr()
+    assert "FLOW_HOME is not set" in captured.err
+    assert "violations =" not in captured.out
+
+
+def test_missing_route_metrics(tmp_path, capsys):
+    reports = seq_flow.report_folder(tmp_path)
+    reports.mkdir(parents=True)
+    (reports / "6_finish.rpt").write_text(good_text())
+    (reports / "5_route_drc.rpt").write_text("")
+    assert seq_flow.main(["--out", str(tmp_path), "--parse-only"]) == 1
+    assert "5_2_route.json is missing" in capsys.readouterr().err

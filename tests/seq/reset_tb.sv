@@ -6,10 +6,11 @@ module seq_reset_tb;
   localparam realtime HALF   = PERIOD / 2;
   localparam realtime SETTLE = 1.0;              // sample point after an edge
   localparam int      CLOCKS = 80;               // after each release, past DVALID
+  localparam int      VALID_EDGE = 67;           // CLK rising edges from a release to DVALID
   localparam int      MESSAGES = 20;
 
   logic CLK = 1'b0;
-  logic PD;                                      // X until the first assertion, so the RTL clear sees an edge
+  logic PD  = 1'b1;                              // high from time zero with no edge, as at power-up
   logic DL  = 1'b0;
   wire  BIAS_EN_L, RST_L, ACLK, DOUT, DVALID;
 
@@ -38,8 +39,9 @@ module seq_reset_tb;
   end
 
   // WAKE-UP COUNT
-  // Printed, not checked, because the edge that a release in the high phase lands on depends on the
-  // order of simultaneous events in the gate-level netlist.
+  // A release in the high phase raises the synchroniser clock while the flops are still in reset. The
+  // gate-level netlist has zero delays here, so Icarus takes that order from its event queue, which
+  // agrees with the netlist at transistor level.
   int edges       = 0;
   int valid_edge  = -1;
 
@@ -81,19 +83,29 @@ module seq_reset_tb;
     end
   endtask
 
-  // Checks that a release reaches DVALID, so a netlist stuck in reset does not pass.
+  // Checks that a release reaches DVALID on the designed edge, so a netlist stuck in reset does not pass.
   task automatic expect_valid(string when);
     $display("%s: DVALID at CLK edge %0d", when, valid_edge);
     if (DVALID !== 1'b1) begin
       failures++;
       $display("FAIL at %.3f ns: DVALID not high %0d clocks after %s", $realtime, CLOCKS, when);
+    end else if (valid_edge != VALID_EDGE) begin
+      failures++;
+      $display("FAIL at %.3f ns: DVALID rises at CLK edge %0d after %s, not %0d", $realtime, valid_edge, when,
+               VALID_EDGE);
     end
   endtask
 
+  // UNKNOWN OUTPUTS
+  // Every output change from the first sample on is checked as well, so an unknown between samples
+  // fails too. The check waits to the end of the time step, past zero-delay glitches.
+  always @(BIAS_EN_L or RST_L or ACLK or DOUT or DVALID) begin
+    #0;
+    if ($realtime >= SETTLE) sample("at an output change");
+  end
+
   // SEQUENCE
   initial begin
-    #(SETTLE);
-    PD = 1'b1;
     #(SETTLE);
     sample("at the start in power-down");
     run(6, "in power-down");

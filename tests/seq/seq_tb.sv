@@ -8,12 +8,10 @@ module seq_tb;
   localparam realtime SETTLE = 0.05;             // sample point after an event
 
   // DESIGNED COUNTS
-  localparam int RESET_CLOCKS    = 64;
-  localparam int VALID_EDGE_LOW  = 67;           // CLK rising edges from a release in the low phase
-  // A release in the high phase of CLK raises the synchroniser clock (CLK & ~PD) together with the
-  // reset release. The RTL gives the first flop that edge, so all that follows comes one CLK edge
-  // earlier. The gate-level netlist in Icarus, like the silicon, may take either edge.
-  localparam int VALID_EDGE_HIGH = 66;
+  // A release in the high phase of CLK raises the synchroniser clock (CLK & ~PD) while the flops are
+  // still in reset, so it counts from the next CLK edge, as a release in the low phase does.
+  localparam int RESET_CLOCKS = 64;
+  localparam int VALID_EDGE   = 67;              // CLK rising edges from a release to DVALID
 
   // LOOP
   localparam real K1        = 1.0 / 8.0;
@@ -244,19 +242,19 @@ module seq_tb;
     convert(5);
 
     release_pd(0, 0.4);
-    watch_wakeup(VALID_EDGE_LOW, "release in the low phase");
+    watch_wakeup(VALID_EDGE, "release in the low phase");
     convert(256);
 
     assert_pd(1, 0.3, "PD in the high phase of a conversion");
     convert(4);
     release_pd(0, 0.8);
-    watch_wakeup(VALID_EDGE_LOW, "second release");
+    watch_wakeup(VALID_EDGE, "second release");
     convert(32);
 
     assert_pd(0, 0.5, "PD in the low phase of a conversion");
     convert(3);
     release_pd(1, 0.5);
-    watch_wakeup(VALID_EDGE_HIGH, "release in the high phase");
+    watch_wakeup(VALID_EDGE, "release in the high phase");
     convert(16);
 
     assert_pd(0, 0.6, "PD in a conversion");
@@ -267,7 +265,7 @@ module seq_tb;
     check_state_clear("after PD during the reset count");
     convert(2);
     release_pd(0, 0.3);
-    watch_wakeup(VALID_EDGE_LOW, "release after a cut count");
+    watch_wakeup(VALID_EDGE, "release after a cut count");
     convert(16);
 
     assert_pd(1, 0.6, "PD before the short releases");
@@ -278,7 +276,7 @@ module seq_tb;
     short_release(1, 0.25, 1.8, "a release pulse from the high phase over a CLK edge");
     convert(2);
     release_pd(0, 0.5);
-    watch_wakeup(VALID_EDGE_LOW, "release after the pulses");
+    watch_wakeup(VALID_EDGE, "release after the pulses");
     convert(16);
 
     assert_pd(0, 0.5, "PD at the end");

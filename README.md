@@ -183,19 +183,21 @@ the pending list, signoff/pending, which CI prints.
 ### Sequencer testbenches
 
 The sequencer logic has its own testbenches in tests/seq, apart from the analog benches.
-`python3 scripts/seq_bench.py` builds the netlist (`make seq`), runs the three benches below and
-prints the sum of their failures as its last line (`failures = N`). It exits 1 when there are
-failures and 2 when a tool is missing or a bench does not finish. It also needs Verilator 5,
-which `make setup` checks for.
+`python3 scripts/seq_bench.py` synthesises a copy of the RTL with scripts/synth_seq.ys, runs the
+three benches below and prints each bench's failures and their sum as its last line
+(`failures = N`). It works in $SIGNOFF_DIR under signoff and in build/seq-bench otherwise, and
+writes nothing else in the tree. It exits 0 once every bench has run, and 2 when a tool is
+missing or a bench does not finish. It also needs Verilator 5, which `make setup` checks for.
+`python3 scripts/seq_flow.py` runs the stock OpenROAD flow on the sequencer with its work folder
+under $SIGNOFF_DIR (doc/sequencer.rst). Both are the command benches seq_bench and seq_flow.
 
 | bench | simulator | design | checks |
 |---|---|---|---|
 | tests/seq/seq_tb.sv | Verilator | RTL | clear by PD between clock edges, the edge of BIAS_EN_L, ACLK, RST_L and DVALID after each release, 64 ACLK clocks with RST_L high, DOUT bit for bit against a behavioural loop, PD in a conversion and in the reset count, release pulses shorter than a clock |
-| tests/seq/reset_tb.sv | Icarus | RTL | no X or Z on any output in power-down and after two releases |
-| tests/seq/reset_tb.sv | Icarus | build/seq/nelka_seq_gl.v | the same |
+| tests/seq/reset_tb.sv | Icarus | RTL | PD high from time zero, no X or Z on any output from 1 ns on (sampled twice a clock and at every output change), DVALID on the 67th CLK edge after a release in either phase |
+| tests/seq/reset_tb.sv | Icarus | nelka_seq_gl.v from that synthesis | the same |
 
-A release in the low phase of CLK raises DVALID on the 67th rising edge. A release in the high
-phase also raises the synchroniser clock, and the RTL takes that as the first edge, so DVALID
-comes on the 66th. The gate-level netlist in Icarus takes the 67th there, which the reset test
-prints but does not judge. tests/test_seq_bench.py runs the benches on the design and on a copy
-with tests/faults/seq_reset_63.patch, which must fail.
+DVALID rises on the 67th rising edge of CLK after a release in either phase of CLK.
+tests/test_seq_bench.py runs the benches on the design, on a copy with
+tests/faults/seq_reset_63.patch, which must fail, and on a copy whose RTL clears on PD without
+the simulation delay, which must fail too.
