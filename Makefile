@@ -79,3 +79,31 @@ seq-compare: seq layout
 	$(PYTHON) scripts/seq_compare.py $(SEQ_COMPARE)/cosim/spec/conversion/tt_dcin_0.6/conversion.dat \
 		$(SEQ_COMPARE)/gates/spec/conversion_gates/tt_dcin_0.6/conversion.dat > $(SEQ_COMPARE)/result.txt; \
 		status=$$?; cat $(SEQ_COMPARE)/result.txt; exit $$status
+
+# DATASHEET
+# SPEC is the spec folder of a signoff run and RUN names that run in the table's first line, e.g.
+#   make datasheet SPEC=build/signoff/nelka_sigma/spec RUN="the CI run of 0438b04"
+.PHONY: datasheet plots model-plots
+
+datasheet:
+	@test -n "$(SPEC)" || { echo "datasheet: give SPEC=<signoff spec folder>" >&2; exit 1; }
+	@test -n "$(RUN)" || { echo "datasheet: give RUN=<name of that run>" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py $(SPEC) --run "$(RUN)" -o doc/datasheet_table.rst
+
+# PLOTS
+# vg_step and wakeup come from the tt runs under SPEC, named by RUN. ota1_loop comes from OTA1_SPEC,
+# named by OTA1_RUN, because only decks from h_sheet on write its table.
+plots: layout-png
+	@test -n "$(SPEC)" || { echo "plots: give SPEC=<signoff spec folder>" >&2; exit 1; }
+	@test -n "$(RUN)" || { echo "plots: give RUN=<name of that run>" >&2; exit 1; }
+	@test -n "$(OTA1_SPEC)" || { echo "plots: give OTA1_SPEC=<spec folder with an ota1_loop run at tt>" >&2; exit 1; }
+	@test -n "$(OTA1_RUN)" || { echo "plots: give OTA1_RUN=<name of that run>" >&2; exit 1; }
+	$(PYTHON) scripts/plots.py vg_step $(SPEC)/vg_step/tt --run "$(RUN)" -o doc/vg_step_tt.png
+	$(PYTHON) scripts/plots.py wakeup $(SPEC)/wakeup/tt --run "$(RUN)" -o doc/wakeup_tt.png
+	$(PYTHON) scripts/plots.py ota1_loop $(OTA1_SPEC)/ota1_loop/tt --run "$(OTA1_RUN)" -o doc/ota1_loop_tt.png
+
+# MODEL_RUN is the model bench's folder, one subfolder a corner, each with its model.params.
+model-plots: model
+	@test -n "$(MODEL_RUN)" || { echo "model-plots: give MODEL_RUN=<model bench folder>" >&2; exit 1; }
+	@test -n "$(RUN)" || { echo "model-plots: give RUN=<name of that run>" >&2; exit 1; }
+	$(PYTHON) scripts/model_plots.py $(MODEL_RUN) --run "$(RUN)" --out-dir doc

@@ -128,6 +128,7 @@ setplot ac2
 let adb = db(ac1.adm)
 let tdb = db(tdm)
 let tph = 180/pi*cph(tdm)
+wrdata ota1_loop.dat tdb tph
 meas ac gain10 find adb at=10
 let fdm = -1
 meas ac fdm when tdb=0 fall=1

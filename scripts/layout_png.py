@@ -6,7 +6,7 @@ import pya
 
 GDS = os.path.join("build", "layout", "int1.gds")
 PNG = os.path.join("doc", "int1_layout.png")
-WIDTH, HEIGHT = 1200, 1100
+WIDTH, HEIGHT = 600, 550
 
 if not os.path.exists(GDS):
     sys.exit(f"layout_png: {GDS} is missing, run make layout first")

@@ -16,7 +16,7 @@ if ! command -v patch >/dev/null; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch
 fi
 
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
 
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2

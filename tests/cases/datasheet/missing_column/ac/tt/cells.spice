@@ -1,0 +1,2 @@
+* The cells of bench ac
+* int1, extracted by Magic

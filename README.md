@@ -30,6 +30,8 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 ## Results
 
+The datasheet, with every row's figure at each corner and the plots, is doc/datasheet.rst.
+
 The figures below come from one run of .ci/run on a clean clone of commit 0438b04 on 2026-12-25
 (`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml). It ended SIGNOFF PASS for int1
 and SIGNOFF OPEN for nelka_sigma, with every failing item on the pending list. int1 is drawn, and
