@@ -62,7 +62,7 @@ layout-png: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r scripts/layout_png.py
 
 # BEHAVIOURAL MODEL
-# Verilates model/nelka_model.sv into build/model. It is not part of test yet.
+# Verilates model/nelka_model.sv into build/model. The signoff bench model builds its own copy with Icarus.
 model:
 	$(PYTHON) scripts/model_run.py --build-only
 

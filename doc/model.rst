@@ -95,4 +95,75 @@ ota1_gain_db to seed above, and adds the sine and clock from its options. The bi
 the tone is coherent and shares no factor with a power-of-two length. ``--simulator icarus`` runs
 the same source in Icarus.
 
-The parameters are not yet taken from block runs, and no signoff row reads the model.
+Parameters from block runs
+--------------------------
+
+The signoff bench ``model`` (scripts/model_bench.py) takes every parameter from short runs of the
+blocks at the corner, then runs the model for 2^16 clocks at -6 dBFS on bin 37 (2.89 kHz) and
+prints ``sndr_db``, which the rows sndr and sndr_stretch judge. The decks are in benches/model. The
+script fills in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so int1 is its extracted netlist and the other
+blocks their schematics, all biased by the bias cell. Nothing is kept between runs. The model is
+compiled with Icarus in the run folder, because a Verilator build alone takes about 20 CPU-seconds.
+The run folder keeps every deck, log and table, and model.params, which model_run.py reads::
+
+    python3 scripts/model_run.py RUN/model.params --dbfs -6 --bin 37 --clocks 65536 --out bits.txt
+
+============== ============ ===============================================================
+parameter      deck         how it follows
+============== ============ ===============================================================
+c1, int1_gain  caps         cap_cmim of the first definition of each cell in the netlist,
+int2_gain                   grouped by their nets, each size's capacitance read at the corner
+ota1_gain_db   int1_ac      DM gain at 10 Hz in the P2 configuration (Middlebrook probe as in
+                            ota1_loop), and the loop crossover f1
+ota2_gain_db   int2_ac      the same for int2 with qsum as its load, crossover f2
+int1_gain      int1_step    C1/C2 / k1 times (1 - r exp(-2 pi f1 t)), t = 92.7 ns of P2 and r
+                            the OTA charge share of the step
+int2_gain      int2_ac      C4/C5 / k2 times (1 - exp(-2 pi f2 t))
+slew1          int1_step    share of the DAC step that C1 keeps when P2 opens, less the
+                            linear settling error r exp(-2 pi f1 t) above
+comp_offset    comp_offset  14-step bisection of single decisions on the StrongARM outputs
+temp_k                      the corner's temperature
+ota1_noise     int1_noise   estimate from .noise, see below
+============== ============ ===============================================================
+
+int1_step runs int1 with ideal phases in clkgen's order, int2 and qsum as loads, for 10 clocks. It
+starts with 2 clocks of reset and then alternates the bit at zero input, so every transfer is a
+full-scale DAC step. The OTA charge share r is taken as vg_step takes it (charge on the output nets
+and C3 over P2, against C1 times the step), and comes to about 10.8 %. The summing-node error at the
+end of P2 is the share of the step that C1 keeps, because C1 leaves the summing node with it. The
+bench fails unless w1 moves by C1/C2 of each step within 20 %.
+
+The OTA noise is an estimate. int1_noise drives both OTA gates in antiphase from one source and
+takes the noise at the differential summing node, which C1 samples at the end of P2. Below 10 kHz
+the noise referred to the gates counts OSR times, so that its flicker keeps its in-band level.
+Above 10 kHz the summing-node noise folds evenly over the Nyquist range and counts once. The sum
+is the variance per clock that the model draws. It holds the rppd resistors and switches of the
+P2 network as well as the OTA, and these dominate above the band, while kT/C of C1 is counted again
+on its own, so the estimate errs on the safe side.
+
+We ran the bench once at each corner with ``signoff sim`` on commit c3886d1, two runs at a time,
+with other work on the machine:
+
+================= ========= ========= =========
+figure            tt        ss_cold   ff_hot
+================= ========= ========= =========
+ota1_gain_db      78.59     76.19     79.36
+ota2_gain_db      79.48     79.16     78.08
+int1_gain         0.99955   0.99926   0.99975
+int2_gain         0.99944   0.99862   0.99982
+slew1             -7.3e-4   -9.3e-4   -5.2e-4
+comp_offset (V)   5.6e-5    7.1e-7    -1.4e-5
+c1 (F)            1.001e-12 1.100e-12 0.902e-12
+temp_k            300.15    233.15    398.15
+ota1_noise (V)    1.07e-4   0.91e-4   1.27e-4
+int1 charge share 10.80 %   10.85 %   10.75 %
+sndr_db           91.08     92.54     89.83
+CPU (s)           53        60        52
+================= ========= ========= =========
+
+slew1 is negative at every corner, so the step run loses about 2e-4 of the step less than linear
+settling of the residue predicts, and finds no slewing loss. The ff_hot figure misses the
+sndr_stretch row (90 dB).
+
+tests/faults/int2_c4_units.patch gives C4 four units a side, so k2 doubles and the model's
+SNDR falls to about 59 dB. It is the planted fault of the sndr row.
