@@ -22,6 +22,7 @@ c1             F     C1 per side
 temp_k         K     temperature for kT/C, 0 turns kT/C off
 ota1_noise     V     OTA1 input-referred noise, rms per sample, differential
 amplitude            sine amplitude, fraction of full scale
+dc                   DC input, fraction of full scale (conversion agreement)
 frequency      Hz    sine frequency
 fs             Hz    sampling clock
 clocks               clocks to run

@@ -19,7 +19,7 @@ module nelka_model;
   real comp_offset;
   real c1, temp_k;
   real ota1_noise;
-  real amplitude, frequency, fs;
+  real amplitude, frequency, dc, fs;
   int clocks, seed;
   string out_path;
   bit write_states;
@@ -70,6 +70,7 @@ module nelka_model;
     need_real("ota1_noise", ota1_noise);
     need_real("amplitude", amplitude);
     need_real("frequency", frequency);
+    need_real("dc", dc);
     need_real("fs", fs);
     need_int("clocks", clocks);
     need_int("seed", seed);
@@ -110,7 +111,7 @@ module nelka_model;
     w1 = 0.0;
     w2 = 0.0;
     for (int n = 0; n < clocks; n++) begin
-      u = amplitude * $sin(2.0 * PI * frequency * n / fs);
+      u = dc + amplitude * $sin(2.0 * PI * frequency * n / fs);
       noise = ktc_sigma * gaussian() + ota1_noise / FULL_SCALE * gaussian();
 
       y = u + A1 * w1 + A2 * w2 + offset_y;

@@ -107,12 +107,10 @@ def stimulus(amplitude_dbfs, tone_bin, clocks):
     return 10 ** (amplitude_dbfs / 20), tone_bin * FS / clocks
 
 
-def run(parameters, amplitude_dbfs, tone_bin, clocks, out, states=False, build_dir=BUILD, simulator="verilator"):
-    amplitude, frequency = stimulus(amplitude_dbfs, tone_bin, clocks)
+def execute(parameters, stimulus_arguments, clocks, out, states, build_dir, simulator):
     executable = build(build_dir, simulator)
     arguments = {name: repr(int(value)) if name == "seed" else repr(value) for name, value in parameters.items()}
-    arguments.update(amplitude=repr(amplitude), frequency=repr(frequency), fs=repr(FS), clocks=str(clocks),
-                     out=str(out))
+    arguments.update(stimulus_arguments, fs=repr(FS), clocks=str(clocks), out=str(out))
     command = ["nice", "-n", "19"] + (["vvp", "-n"] if simulator == "icarus" else []) + [str(executable)]
     command += [f"+{name}={value}" for name, value in arguments.items()]
     if states:
@@ -120,7 +118,24 @@ def run(parameters, amplitude_dbfs, tone_bin, clocks, out, states=False, build_d
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"model failed:\n{result.stdout}{result.stderr}")
-    return amplitude, frequency, result.stdout
+    return result.stdout
+
+
+def run(parameters, amplitude_dbfs, tone_bin, clocks, out, states=False, build_dir=BUILD, simulator="verilator"):
+    amplitude, frequency = stimulus(amplitude_dbfs, tone_bin, clocks)
+    log = execute(parameters, {"amplitude": repr(amplitude), "frequency": repr(frequency), "dc": "0.0"}, clocks, out,
+                  states, build_dir, simulator)
+    return amplitude, frequency, log
+
+
+def run_dc(parameters, dc, clocks, out, states=False, build_dir=BUILD, simulator="verilator"):
+    """The model on a DC input, dc as a fraction of full scale, from both integrators at zero."""
+    if not -1.0 < dc < 1.0:
+        raise ModelError(f"DC input {dc} lies outside full scale")
+    if clocks <= 0:
+        raise ModelError(f"clocks must be positive, got {clocks}")
+    return execute(parameters, {"amplitude": "0.0", "frequency": "0.0", "dc": repr(float(dc))}, clocks, out, states,
+                   build_dir, simulator)
 
 
 def main(argv=None):

@@ -128,7 +128,7 @@ def test_bad_stimulus(ideal, tone_bin, clocks, tmp_path):
 def test_model_refuses_bad_plusargs(binary, drop, garble, tmp_path):
     arguments = {"ota1_gain_db": "70", "ota2_gain_db": "70", "int1_gain": "1", "int2_gain": "1", "slew1": "0",
                  "comp_offset": "0", "c1": "1e-12", "temp_k": "300", "ota1_noise": "0", "amplitude": "0.5",
-                 "frequency": "1000", "fs": "5.12e6", "clocks": "64", "seed": "1", "out": str(tmp_path / "b.txt")}
+                 "frequency": "1000", "dc": "0", "fs": "5.12e6", "clocks": "64", "seed": "1", "out": str(tmp_path / "b.txt")}
     if drop:
         del arguments[drop]
     if garble:
