@@ -27,14 +27,8 @@ vsrcn srcn 0 {0.6-dcin/2}
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture_cosim
 
 .include $ROOT/benches/tolerance.inc
+.include $ROOT/benches/tolerance_cosim.inc
 .include $ROOT/benches/latch.inc
-
-* RUN TOLERANCE
-* reltol 2e-3 here, against 1e-3 in the other whole-macro decks. The sequencer is co-simulated, so no
-* transistor-level flop can lose its state in a long step, which is what set 1e-3 for the wake-up.
-* trtol times reltol stays at 0.014, under the 0.018 at which a step can enter a comparator decision
-* whole (doc/failures.rst).
-.option reltol=2e-3
 
 * PD release, synchroniser, 64 reset clocks, then 256 bits; the window ends 322.8 periods after release
 .tran 2n {tstop} 0 10n uic

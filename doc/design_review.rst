@@ -65,9 +65,11 @@ First review
      - Runs that end in different integrator states differ by up to 1.24 % of full scale in the
        256-bit mean with no modelling error, against the 1.5 % agreement row.
      - minor
-     - The model is to start on the transistor run's reset release with the same first bit and
-       carry the corner's offsets.
-     - Not built yet. The model and model_agreement are on the pending list.
+     - After each conversion run, the model runs on the run's own DC input for its 256 bits, from
+       both integrators at zero with bit 0 on the first valid bit, with parameters from block runs
+       on that run's netlist and corner (scripts/model_agreement.py).
+     - conversion prints model_diff_pct at every corner and dcin (row model_agreement), and
+       model_leading_equal_bits beside it.
 
 Second review
 -------------
@@ -278,7 +280,9 @@ otherwise.
        DL is loaded by one kit gate input. The comparator rests precharged through reset.
        dac_timing and vg_step take the whole-macro step control with a 10 ns limit between
        edges. xtrtol 10 and a conversion deck without the latch probes were tried on cuts at tt
-       and not kept (doc/failures.rst).
+       and not kept. CI of 0438b04 then took 116 minutes here and did not finish inside 120 on
+       the machine that ran it, so conversion runs at reltol 2e-3, which the co-simulated
+       sequencer allows, and ends 1.2 periods after its last bit (doc/failures.rst).
      - CI's wall and CPU time in the README. cpu_budget stays in signoff/pending.
    * - N6
      - `make main` stopped on a clean clone because the int1 layout was not built.
