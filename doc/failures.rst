@@ -441,3 +441,31 @@ at a time: xtrtol 10 took 12% less CPU, and the deck without the latch probes 22
 the same bits, but xtrtol 10 without the probes stopped with timestep too small at 21.1 us. The
 conversion deck is unchanged. With the two changed decks, CI on a clean clone took 1 h 56 min and
 817 CPU minutes on this machine (README, Run time), 4 minutes inside its 120.
+
+CI over its 120 minutes after the dac_timing fix
+------------------------------------------------
+
+CI of 0438b04 took 116 minutes on this machine and did not finish inside 120 on the machine that
+ran it: the last output was the nelka_sigma table, during the planted faults. The twelve
+conversions were three quarters of its 817 CPU minutes.
+
+A run cut to clocks 80 and 81 after the PD release, with every node saved, showed where a
+conversion's time goes at tt. ngspice took 39,063 time points for 29,756 accepted ones, 24% of
+them rejected on truncation error, at 4.4 Newton iterations a time point, and spent 80% of its
+CPU in loading the devices and 3% in the solver. The steps are short while the phase drivers of
+clkgen, the comparator and the switches of the integrators switch, and after each breakpoint of
+the step control. No single node holds the step, so no change to one block would remove most of
+it.
+
+The sequencer is co-simulated in conversion and wakeup, so the flop slip that set reltol 1e-3
+(above) cannot happen there. Both decks now take reltol 2e-3 (benches/tolerance_cosim.inc), with
+trtol times reltol at 0.014, under the 0.018 at which a step can enter a comparator decision
+whole. `signoff sim` at tt:
+
+- conversion at +0.6 V: the same 256 bits' mean (0.5), idd_ua 280.41 against 279.40 uA, and 299.5
+  time points a clock against 392.3, in 36.3 CPU minutes with four to six runs on the machine.
+- wakeup: time_us 12.942 as before, ref_err_mv 1.604 against 1.686, in 17.1 CPU minutes.
+
+A conversion run also ends 1.2 periods after the last of its 256 bits (324 periods after the
+release, against 330). A longer step limit in bias_start (10 ns for 5 ns) read the same figures in
+the same CPU time at tt and was not kept.
