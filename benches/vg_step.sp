@@ -5,25 +5,29 @@ vg_step: first integrator summing-node excursion for full-scale DAC steps
 .include ../cells/bias.sp
 
 * SUPPLIES AND REFERENCES
-vdda VDDA 0 {vdd}
-vddl VDDL 0 {vddl}
-vrefsrc REFSRC 0 1.2
+* The run takes no operating point, as in the whole-macro decks. Both supplies ramp from zero with
+* the block held in power-down, and the wake-up comes 1 us after the ramp.
+.param tramp=1u
+.param twake=2u
+vdda VDDA 0 pwl(0 0 {tramp} {vdd})
+vddl VDDL 0 pwl(0 0 {tramp} {vddl})
+vrefsrc REFSRC 0 pwl(0 0 {tramp} 1.2)
 rref REFSRC VREF 20
 cref VREF 0 100p
 
 * CLOCKS
-* ACLK reaches clkgen from a kit buffer on VDDL, as in dac_timing. The run starts in power-down and
-* wakes up as the macro does: BIAS_EN_L rises just ahead of the first ACLK edge, and RST_L is released
-* at the 64th. The step sequence below counts its clocks from tstart, two clocks before that release.
+* ACLK reaches clkgen from a kit buffer on VDDL, as in dac_timing. The block wakes up as the macro
+* does: BIAS_EN_L rises just ahead of the first ACLK edge, and RST_L is released at the 64th. The step
+* sequence below counts its clocks from tstart, two clocks before that release.
 .param tper=195.3125n
-.param tstart={10n+61*tper}
+.param tstart={twake+10n+61*tper}
 .param tstop={tstart+3550n}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
-vaclk ACLKIN 0 pulse(0 {vddl} 10n 0.3n 0.3n {tper/2-0.3n} {tper})
+vaclk ACLKIN 0 pulse(0 {vddl} {twake+10n} 0.3n 0.3n {tper/2-0.3n} {tper})
 xbaclk ACLK ACLKIN VDDL 0 sg13g2_buf_4
-venl BIAS_EN_L 0 pwl(0 0 5n 0 5.3n {vddl})
-vrstl RST_L 0 pwl(0 {vddl} {tstart+390.625n} {vddl} {tstart+391.625n} 0)
+venl BIAS_EN_L 0 pwl(0 0 {twake+5n} 0 {twake+5.3n} {vddl})
+vrstl RST_L 0 pwl(0 0 {tramp} {vddl} {tstart+390.625n} {vddl} {tstart+391.625n} 0)
 xclk ACLK BIAS_EN_L RST_L P1 P1B P1D P1DB P2 P2B P2D P2DB LATCH RST BIAS_EN VDDA VDDL 0 clkgen
 cwp1 P1 0 60f
 cwp1b P1B 0 60f
@@ -36,8 +40,6 @@ cwp2db P2DB 0 60f
 cwrst RST 0 40f
 cwen BIAS_EN 0 10f
 cwaclk ACLK 0 10f
-* The operating point, taken in power-down, needs the clock generator latches placed in P2 and reset.
-.nodeset v(P1)=0 v(P1D)=0 v(P1B)={vdd} v(P1DB)={vdd} v(P2)={vdd} v(P2D)={vdd} v(P2B)=0 v(P2DB)=0 v(RST)={vdd}
 
 * BIAS
 * The bias cell is enabled through the clock generator's own BIAS_EN shifter. vib1 only reads IB1.
@@ -71,7 +73,7 @@ cwcmc VCMC 0 10f
 .param tbit=4.50n
 .param tfirst={tstart+tper/2+0.15n+tbit}
 vd D 0 pwl(
-+ 0 {vdd} {tfirst+1*tper-0.5n} {vdd} {tfirst+1*tper} 0
++ 0 0 {tramp} {vdd} {tfirst+1*tper-0.5n} {vdd} {tfirst+1*tper} 0
 + {tfirst+3*tper-0.5n} 0 {tfirst+3*tper} {vdd} {tfirst+4*tper-0.5n} {vdd} {tfirst+4*tper} 0
 + {tfirst+5*tper-0.5n} 0 {tfirst+5*tper} {vdd} {tfirst+6*tper-0.5n} {vdd} {tfirst+6*tper} 0
 + {tfirst+7*tper-0.5n} 0 {tfirst+7*tper} {vdd} {tfirst+8*tper-0.5n} {vdd} {tfirst+8*tper} 0
@@ -141,13 +143,10 @@ set numdgt=12
 save v(p1) v(p1d) v(p2) v(p2d) v(vgp) v(vgn) v(outp) v(outn) v(cms) v(inp) v(inn) v(srcp) v(srcn)
 + v(xdut.c3tp) v(xdut.c3tn) v(xdut.botp) v(xdut.botn) i(vib1) v(vcmi) v(vcmo) v(vdda)
 
-* The transient fallback for the operating point takes 10 ns steps, because its default of 100 ns
-* found no point at ss_cold with C3 on the wrong output (the c3_on_outn fault).
-optran 1 1 1 10n 10u 0
 print tstop > vg_step.stop
 * The truncation error sets the step at each phase edge, so the limit between edges is 10 ns. With a
 * 0.5 ns limit the run at tt read peak_mv 0.11 mV higher and took 1.4 times the CPU time.
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 10n uic
 
 * CAPACITORS AT THIS CORNER
 * Read from unit devices of the bench once the run has set them up, so that the charge figures follow

@@ -277,6 +277,24 @@ its default 100 ns steps. The fault then gave an error instead of a failed vg_pe
 run counted it as not caught. vg_step now runs that fallback with 10 ns steps. The faulted run
 then reads 416 mV at ss_cold, and the runs without the fault give the same figures as before.
 
+vg_step without an operating point stops at ss_cold
+---------------------------------------------------
+
+To shorten the fault phase of CI, vg_step was changed to start as the whole-macro decks do, with no
+operating point and both supplies ramping from zero over 1 us in power-down. The wake-up and every
+later event come 2 us later than before. At tt the run gave the figures of the CI run within
+0.01 mV (peak_mv 42.64 against 42.63), and under the c3_on_outn fault it read 420 mV at ss_cold.
+Without the fault, ss_cold stopped with "timestep too small" at 9.72654 us (node vref), 1.4 ns
+after the ACLK source falls in the 40th clock of the wake-up.
+
+A rerun of that run folder with every node saved stopped at the same time. Every node was static
+except the ACLK level shifter in clkgen, which was regenerating, with SH falling through 1.8 V and
+SHB pulled to -0.45 V. This is the shifter event of "Stops during a regeneration at ss_cold", and
+vref is only the first free node in node order. The deck with the operating point passed every
+ACLK edge of the same wake-up at ss_cold. The whole-macro decks pass that edge with the
+breakpoints of benches/steps.inc, which vg_step does not take, and the new deck is not to be merged
+until a run at ss_cold finishes.
+
 dac_timing stops at the comparator decision with a 0.5 ns step limit
 --------------------------------------------------------------------
 

@@ -491,13 +491,14 @@ def vg_step(table, unit_f, sense_f, start, period=CLOCK_PERIOD):
         + c3 * (table["v(xdut.c3tp)"] - table["v(xdut.botp)"])
     charge = 0.5 * (charge_n - charge_p)
     common = 0.5 * (vgp + vgn)
-    high = 0.98 * float(table["v(vdda)"][0])
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"step sequence start {start:.6g} s lies outside the run")
+    # The run begins with VDDA ramping from zero, so its level is read where the sequence starts.
+    high = 0.98 * float(np.interp(start, time, table["v(vdda)"]))
 
     peak = {cls: 0.0 for cls in STEP_VOLTS}
     share = {cls: 0.0 for cls in STEP_VOLTS}
     phase1 = out1 = input_error = kick_p2 = kick_p2d = 0.0
-    if not time[0] < start < time[-1]:
-        raise MeasureError(f"step sequence start {start:.6g} s lies outside the run")
     for clock, cls in STEP_WINDOWS.items():
         begin = start + clock * period
         p1_rise = first_crossing(time, table["v(p1)"], PHASE_LEVEL_V, True, begin - 20e-9, "no P1 rise")

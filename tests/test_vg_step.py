@@ -140,6 +140,20 @@ def test_known_bias():
     assert result["vcmo_drift_mv"] == pytest.approx(5.0, abs=0.01)
 
 
+def test_supply_ramp_gives_the_same_figures():
+    # The deck takes no operating point, so VDDA starts at zero and reaches its level before START.
+    # The phases rest 1 mV above ground, as a driver in a run does, so no level is read at zero.
+    steady_table = step_table()
+    for line in ("v(p1)", "v(p1d)", "v(p2)", "v(p2d)"):
+        steady_table[line] = steady_table[line] + 1e-3
+    table = dict(steady_table)
+    table["v(vdda)"] = VDDA * np.clip(table["time"] / (0.5 * START), 0, 1)
+    ramped = measure.vg_step(table, UNIT, SENSE, START)
+    steady = measure.vg_step(steady_table, UNIT, SENSE, START)
+    for name, value in steady.items():
+        assert ramped[name] == pytest.approx(value, rel=1e-9), name
+
+
 def test_sides_swapped_give_the_same_figures():
     # VGN carries the larger peaks here, and VGP the smaller, so the worst is taken over both sides.
     straight = measure.vg_step(step_table(), UNIT, SENSE, START)
