@@ -135,8 +135,20 @@ xc4n2  C4TN C4N cap_cmim w=11.5u l=11.5u
 * CAPACITOR REFERENCE
 xcsense 0 0 cap_cmim w=8.1u l=8.1u
 
+* STEP RESTART AT THE ACLK EDGES
+* Each ACLK edge posts a breakpoint through an ADC and DAC bridge pair, so the time step restarts
+* small before clkgen's ACLK level shifter regenerates. Without it the run at ss_cold stopped in that
+* regeneration, 1.4 ns after ACLK fell (doc/failures.rst). Nothing here loads the circuit.
+abrk_aclk [ACLK] [brk_aclk] brk_vddl
+abrk_out [brk_aclk] [brk_aclk_a] brk_dac
+rbrk_aclk brk_aclk_a 0 1meg
+.model brk_vddl adc_bridge(in_low=0.3 in_high={vddl-0.3} rise_delay=1p fall_delay=1p)
+.model brk_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)
+
 .control
 set num_threads=1
+* ngspice drops trtol to 1 once an XSPICE device is present. xtrtol keeps the default.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

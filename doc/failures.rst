@@ -274,8 +274,9 @@ No operating point for vg_step under the C3 fault at ss_cold
 After int1's fingers were reduced, vg_step at ss_cold with the planted c3_on_outn fault found no
 operating point: gmin and source stepping failed, and so did ngspice's transient fallback with
 its default 100 ns steps. The fault then gave an error instead of a failed vg_peak, and the CI
-run counted it as not caught. vg_step now runs that fallback with 10 ns steps. The faulted run
-then reads 416 mV at ss_cold, and the runs without the fault give the same figures as before.
+run counted it as not caught. vg_step then ran that fallback with 10 ns steps, and the faulted run
+read 416 mV at ss_cold. The present deck takes no operating point (below) and reads 420.6 mV under
+the fault at ss_cold.
 
 vg_step without an operating point stops at ss_cold
 ---------------------------------------------------
@@ -292,8 +293,23 @@ except the ACLK level shifter in clkgen, which was regenerating, with SH falling
 SHB pulled to -0.45 V. This is the shifter event of "Stops during a regeneration at ss_cold", and
 vref is only the first free node in node order. The deck with the operating point passed every
 ACLK edge of the same wake-up at ss_cold. The whole-macro decks pass that edge with the
-breakpoints of benches/steps.inc, which vg_step does not take, and the new deck is not to be merged
-until a run at ss_cold finishes.
+breakpoints of benches/steps.inc, which vg_step did not take.
+
+vg_step now restarts the step at every ACLK edge through an ADC and DAC bridge pair, as dac_timing
+does, and sets xtrtol to 7. It needs no breakpoint at P1 because it has no comparator. All three
+corners finish, with the figures of the CI run within 0.09 mV in peak_mv and 0.001 points in
+charge_pct:
+
+======== ============== ============ ==================== ================
+corner   peak_mv (CI)   peak_mv      charge_pct (CI)      charge_pct
+======== ============== ============ ==================== ================
+tt       42.63          42.72        10.876               10.876
+ss_cold  31.30          31.32        10.881               10.881
+ff_hot   51.52          51.45        10.831               10.830
+======== ============== ============ ==================== ================
+
+Under the c3_on_outn fault it reads 420.6 mV at ss_cold and fails vg_peak. The breakpoints add
+about 6% time points, and a run takes 360 to 390 CPU seconds here (328 s at tt without them).
 
 dac_timing stops at the comparator decision with a 0.5 ns step limit
 --------------------------------------------------------------------
