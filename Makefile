@@ -91,16 +91,13 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(SPEC) --run "$(RUN)" -o doc/datasheet_table.rst
 
 # PLOTS
-# vg_step and wakeup come from the tt runs under SPEC, named by RUN. ota1_loop comes from OTA1_SPEC,
-# named by OTA1_RUN, because only decks from h_sheet on write its table.
+# vg_step, wakeup and ota1_loop come from the tt runs under SPEC, named by RUN.
 plots: layout-png
 	@test -n "$(SPEC)" || { echo "plots: give SPEC=<signoff spec folder>" >&2; exit 1; }
 	@test -n "$(RUN)" || { echo "plots: give RUN=<name of that run>" >&2; exit 1; }
-	@test -n "$(OTA1_SPEC)" || { echo "plots: give OTA1_SPEC=<spec folder with an ota1_loop run at tt>" >&2; exit 1; }
-	@test -n "$(OTA1_RUN)" || { echo "plots: give OTA1_RUN=<name of that run>" >&2; exit 1; }
 	$(PYTHON) scripts/plots.py vg_step $(SPEC)/vg_step/tt --run "$(RUN)" -o doc/vg_step_tt.png
 	$(PYTHON) scripts/plots.py wakeup $(SPEC)/wakeup/tt --run "$(RUN)" -o doc/wakeup_tt.png
-	$(PYTHON) scripts/plots.py ota1_loop $(OTA1_SPEC)/ota1_loop/tt --run "$(OTA1_RUN)" -o doc/ota1_loop_tt.png
+	$(PYTHON) scripts/plots.py ota1_loop $(SPEC)/ota1_loop/tt --run "$(RUN)" -o doc/ota1_loop_tt.png
 
 # MODEL_RUN is the model bench's folder, one subfolder a corner, each with its model.params.
 model-plots: model

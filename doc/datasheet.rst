@@ -175,8 +175,9 @@ Plots
 
    The int1 layout from ``make layout`` of this commit.
 
-The plots are made by ``make plots`` with SPEC and RUN naming the sign-off run and OTA1_SPEC and
-OTA1_RUN the ota1_loop run. The table is made by ``make datasheet`` with SPEC and RUN.
+The plots are made by ``make plots`` with SPEC and RUN naming the sign-off run, the model's plots
+by ``make model-plots`` with MODEL_RUN and RUN, and the table by ``make datasheet`` with SPEC and
+RUN.
 
 Not met
 -------
