@@ -33,7 +33,6 @@ vsrcn srcn 0 0.3
 xfix vdda vddl 0 clkin pdin srcp srcn clk pd dout dvalid nelka_fixture_cosim
 
 .include $ROOT/benches/tolerance.inc
-.include $ROOT/benches/tolerance_cosim.inc
 .include $ROOT/benches/steps.inc
 .include $ROOT/benches/latch.inc
 

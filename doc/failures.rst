@@ -492,13 +492,19 @@ the step control. No single node holds the step, so no change to one block would
 it.
 
 The sequencer is co-simulated in conversion and wakeup, so the flop slip that set reltol 1e-3
-(above) cannot happen there. Both decks now take reltol 2e-3 (benches/tolerance_cosim.inc), with
-trtol times reltol at 0.014, under the 0.018 at which a step can enter a comparator decision
+(above) cannot happen there. Both decks were given reltol 2e-3 (benches/tolerance_cosim.inc),
+with trtol times reltol at 0.014, under the 0.018 at which a step can enter a comparator decision
 whole. `signoff sim` at tt:
 
 - conversion at +0.6 V: the same 256 bits' mean (0.5), idd_ua 280.41 against 279.40 uA, and 299.5
   time points a clock against 392.3, in 36.3 CPU minutes with four to six runs on the machine.
 - wakeup: time_us 12.942 as before, ref_err_mv 1.604 against 1.686, in 17.1 CPU minutes.
+
+In the CI run of b5368f9 all twelve conversions finished with their figures unchanged (0.00 %FS,
+model_diff_pct 0), but the wake-up at ff_hot stopped with "timestep too small" at 0.707 us,
+inside the supply ramp and 1.3 us before the PD release. The wake-up deck went back to reltol
+1e-3, with which all three corners had finished in the CI run of 0438b04, and only the
+conversion keeps 2e-3.
 
 A conversion run also ends 1.2 periods after the last of its 256 bits (324 periods after the
 release, against 330). A longer step limit in bias_start (10 ns for 5 ns) read the same figures in
