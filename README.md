@@ -32,27 +32,33 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 The datasheet, with every row's figure at each corner and the plots, is doc/datasheet.rst.
 
-The figures below come from one run of .ci/run on a clean clone of commit 0438b04 on 2026-12-25
-(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml). It ended SIGNOFF PASS for int1
-and SIGNOFF OPEN for nelka_sigma, with every failing item on the pending list. int1 is drawn, and
-every bench that uses it simulates its extracted layout (capacitance only). The other blocks are
-schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R
-and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at every
-corner. The behavioural model (doc/model.rst) does not yet take its parameters from block runs,
-so there is no SNDR figure. signoff/pending lists what is not met or not built.
+The figures below come from the run of .ci/run on a clean clone of commit b5368f9 on 2026-12-25
+(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), except the wake-up rows. That
+run ended SIGNOFF PASS for int1 and SIGNOFF FAIL for nelka_sigma, on one failure only: the wakeup
+deck, then at reltol 2e-3, stopped at ff_hot in its supply ramp (doc/failures.rst). The deck went
+back to its form of commit 0438b04, so the wakeup and ref_err_mv figures are those of the CI run
+of 0438b04 with the same deck and design. int1 is drawn, and every bench that uses it simulates
+its extracted layout (capacitance only). The other blocks are schematics with estimated wire
+loads. SNDR comes from the behavioural model (doc/model.rst), whose parameters the model bench
+takes from block runs at the same corner. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
+slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at
+every corner. signoff/pending lists what is not met.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
+| SNDR in 10 kHz at -6 dBFS, sndr (at least 84 dB) | model, parameters from extracted int1 and schematic blocks | 91.08 | 92.54 | 89.83 | met |
+| the same, sndr_stretch, stretch (at least 90 dB) | model | 91.08 | 92.54 | 89.83 | missed at ff_hot, gates nothing |
+| model against transistors on the 256-bit mean at +0.6 / -0.6 V, model_agreement (at most 1.5 %FS) | model and extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | the same at tt, dc_mean_tt (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | | | met |
 | the same over 3 mismatch samples at tt, dc_mean_mismatch (at most 2 %FS) | extracted int1 | 0.00 in all six runs | | | met |
-| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 279.4 / 279.4 | | | met |
+| supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 280.4 / 280.5 | | | met |
 | power-down current at 125 C, powerdown_current (at most 2 uA) | extracted int1 | 0.326 | 0.106 | 1.406 | met |
 | power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | extracted int1 | 0.016 | 0.009 | 0.044 | met |
-| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us), CI run of 0438b04 | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
 | the same with the sequencer as kit transistors, wakeup_gates (own row, at most 20 us, exact count) | schematic (sequencer and clkgen) | 12.94 | 12.94 | 12.94 | met |
-| worst reference error at DVALID, ref_err_mv (own row, at most 5 mV) | extracted int1 | 1.69 | 1.12 | 2.24 | met |
-| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.6 | 31.3 | 51.5 | met |
+| worst reference error at DVALID, ref_err_mv (own row, at most 5 mV), CI run of 0438b04 | extracted int1 | 1.69 | 1.12 | 2.24 | met |
+| first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.7 | 31.3 | 51.4 | met |
 | first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 10.9 | 10.9 | 10.8 | missed, gates nothing |
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
 | first integrator loop phase margin, ota1_pm (at least 60 deg) | extracted int1 | 92.5 | 93.1 | 92.0 | met |
@@ -62,8 +68,19 @@ so there is no SNDR figure. signoff/pending lists what is not met or not built.
 | bias start-up, current within 1 % and VCMI, VCMO, VCMC within 1 mV, bias_startup (at most 10 us) | extracted int1 in reset | 4.88 | 5.86 | 4.30 | met |
 | bit held at the DAC gates before P2D rises, dac_timing (own row, at least 0 ns) | extracted int1 | 2.29 | 2.59 | 2.17 | met |
 | worst skew of a phase and its complement, skew_ps (own row, at most 50 ps) | extracted int1 | 8.5 | 19.6 | 24.2 | met |
+| sequencer testbench and reset tests, seq_bench (no failure) | logic, RTL and gate level | 0 | | | met |
+| worst setup slack at the slow corner with 5 % derate, seq_setup (at least 0 ns) | logic, stock OpenROAD flow | 48.90 | | | met |
+| worst hold slack at the fast corner with 5 % derate, seq_hold (at least 0 ns) | logic, stock OpenROAD flow | 0.13 | | | met |
+| routing DRC violations after the stock flow, seq_route (none) | logic, stock OpenROAD flow | 0 | | | met |
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
-| SNDR on the model, sndr (at least 84 dB) | model | | | | model not built |
+
+The model's SNDR peaks at -5 dBFS with 91.4, 92.8 and 90.6 dB at tt, ss_cold and ff_hot (`make
+model-plots` on that run's model folders, in 5 dB steps). The model bench prints every parameter
+it used; the OTA1 noise in it is an estimate from .noise, and it counts the rppd resistors and
+switches of the phase-2 path as well, so it errs high (doc/model.rst). In the conversion runs the
+model and the transistors gave the same 256-bit mean in all twelve runs, with the first 16 to 41
+bits equal. supply_current reads 1 uA more than in the run of 0438b04 (279.4 uA) because the
+conversion deck now runs at reltol 2e-3.
 
 supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
 and PD buffers. The co-simulated sequencer draws nothing in it. The logic's VDDL current while it
@@ -73,7 +90,7 @@ run). powerdown idd_ua adds the supply of the fixture's CLK and PD buffers and o
 (idd_driver_ua, 0.147 uA at ff_hot) to VDDA and VDDL, so it errs on the safe side.
 
 vg_step prints the summing-node common-mode kick at the P2 edge and from the P2D edge beside its
-peak: cm_kick_p2_mv is 9.1, 7.7 and 9.6 mV and cm_kick_p2d_mv 24.4, 18.2 and 33.2 mV at tt, ss_cold
+peak: cm_kick_p2_mv is 9.1, 7.6 and 9.5 mV and cm_kick_p2d_mv 24.5, 17.8 and 33.2 mV at tt, ss_cold
 and ff_hot. With the phase complements one inverter late, the P2 kick read 21.3 mV at tt
 (`signoff sim` of the same bench before the new phase drivers). Both block benches, vg_step and
 dac_timing, start in power-down and run the macro's 64 reset clocks before they measure, with no
@@ -81,38 +98,48 @@ clamp on any reference. At DVALID the references sit within 2.24 mV of the level
 in conversion, because the integrators' reset no longer draws on them.
 
 int1 passes DRC with no violation and LVS, and its extraction passes int1_k1 (signoff/int1.toml,
-SIGNOFF PASS in the same run). Its large devices have few wide fingers. The planted faults
-tests/faults/c3_on_outn.patch and tests/faults/int1_c3_on_c1.patch are both caught in the same run
-(faults PASS; vg_step under c3_on_outn at every corner).
+SIGNOFF PASS in the same run). Its large devices have few wide fingers. Every planted fault is
+caught in the same run (faults PASS):
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/c3_on_outn.patch | int1's C3 networks crossed in schematic and layout | vg_peak, 362 to 421 mV at the three corners |
+| tests/faults/int2_c4_units.patch | int2's C4 drawn with C5's four units a side | sndr on the model, 55.2 to 58.8 dB |
+| tests/faults/seq_reset_63.patch | a 63-clock reset count in the RTL | seq_bench, 19 failures |
+| tests/faults/int1_c3_on_c1.patch (signoff/int1.toml) | the INP side of int1's C3 drawn onto the C1 top-plate net | LVS of int1 |
 
 ![int1 layout](doc/int1_layout.png)
 
 ### Run time
 
-The CI run named above took 1 h 56 min wall (6966 s) and 817 CPU minutes (user and system) under
-/usr/bin/time on this 8-core machine, with nothing else running and eight simulations at a time.
-`signoff run` on nelka_sigma took 105 minutes for its benches and 9 minutes for the planted
-fault. This is inside CI's 120 minutes on this machine by 4 minutes only, and far over the
-60-minute target and the 180 CPU-minute budget, so cpu_budget stays in signoff/pending.
+The CI run of b5368f9 named above took 1 h 58 min wall (7103 s) and 802 CPU minutes (user and
+system) under /usr/bin/time on this 8-core machine, with nothing else running and eight
+simulations at a time. `signoff run` on nelka_sigma took 105 minutes for its benches and 10
+minutes for the three planted faults. This is inside CI's 120 minutes on this machine by 2
+minutes only, and far over the 60-minute target and the 180 CPU-minute budget, so cpu_budget
+stays in signoff/pending. The same machine ran the same benches slower that day than in the run
+of 0438b04 (dac_timing 9 to 12 minutes against 6 to 7, bias_start 13 to 16 against 9 to 10), so
+the two runs' totals are not compared.
 
-Wall time of each long run in that CI run, from its run folder:
+Wall time of each run in that CI run, from its run folder:
 
 | run | wall time | note |
 |---|---|---|
-| conversion, 12 runs | 44 to 60 min | 392 to 413 time points a clock, sequencer co-simulated; eight at a time, then four |
-| wakeup, 3 runs | 23 to 26 min | sequencer co-simulated, two wake-ups each |
-| bias_start, 3 runs | 9 to 10 min | real int1, int2 and qsum in reset on the references |
-| seq_count, 3 runs | 9 to 10 min | sequencer as kit transistors, 2 ns step limit |
-| dac_timing, 3 runs | 6 to 7 min | whole-macro step control, 10 ns between edges |
-| vg_step, 3 runs | 4 to 16 min | 10 ns between edges; the operating point needs the transient fallback at tt and ss_cold, and ss_cold is the slowest |
-| faults, vg_step under c3_on_outn at 3 corners | 9 min | after the benches, three runs at a time |
+| conversion, 12 runs | 41 to 50 min | reltol 2e-3, 293 to 310 time points a clock (392 to 413 at 1e-3), sequencer co-simulated, model agreement after each; eight at a time, then four |
+| wakeup, 3 runs | 21 to 24 min | sequencer co-simulated, two wake-ups each; then at reltol 2e-3, and ff_hot stopped (doc/failures.rst) |
+| bias_start, 3 runs | 13 to 16 min | real int1, int2 and qsum in reset on the references |
+| seq_count, 3 runs | 13 to 14 min | sequencer as kit transistors, 2 ns step limit |
+| dac_timing, 3 runs | 9 to 12 min | whole-macro step control, 10 ns between edges |
+| vg_step, 3 runs | 6 to 8 min | no operating point, supply ramp in power-down, step restart at each ACLK edge |
+| model, 3 runs | 1 min | block runs at the corner and 2^16 clocks of the model |
+| seq_flow | 2 min | stock OpenROAD flow, one thread |
+| faults | 10 min | c3_on_outn (vg_step), int2_c4_units (model) and seq_reset_63 (seq_bench) at every corner they touch, after the benches |
 
-The twelve conversions set CI's length: they fill the eight cores twice, and the planted fault
-runs after them. A conversion cut to its first 110 clocks took 769 CPU seconds at tt with four
-runs at a time (doc/failures.rst). dac_timing took 40 to 60 minutes a run with its former
-0.05 ns step limit and now takes 6 to 7, which brought CI back under 120 minutes here; the run of
-7ab8fe3 before it took 2 h 45 min with other work beside it. CPU figures are only compared within
-one machine and one run. Every figure here is a benchmark recorded here, not a timed test.
+The twelve conversions set CI's length: they fill the eight cores twice, and the planted faults
+run after them. Each bench now carries a time-out that makes signoff start the longest runs
+first. A conversion run at tt took 36.3 CPU minutes with `signoff sim` and four to six runs on
+the machine (doc/failures.rst). CPU figures are only compared within one machine and one run.
+Every figure here is a benchmark recorded here, not a timed test.
 
 The two views of the sequencer were last compared bit for bit with the decks of the previous
 landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
@@ -177,6 +204,9 @@ IHP SG13G2 kit in $PDK_ROOT come with the machine):
 | `make seq-compare` | one conversion at tt with each view of the sequencer, and the 256 bits compared (about an hour) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, written to doc/crossings.rst |
 | `make model` | builds the behavioural model into build/model with Verilator (doc/model.rst), which the unit tests also build on their own |
+| `make datasheet SPEC=... RUN=...` | writes doc/datasheet_table.rst from a sign-off run's spec folder, named by RUN |
+| `make plots SPEC=... RUN=...` | the vg_step, wake-up and OTA1 loop plots of doc/datasheet.rst from the tt runs of that folder, and the layout image |
+| `make model-plots MODEL_RUN=... RUN=...` | the model's spectra and SNDR against input level, rerun from each corner's model.params |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its verdict SIGNOFF PASS (the last
 line of `signoff run`) is signed off. SIGNOFF OPEN means that every item still failing is on
