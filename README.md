@@ -112,6 +112,10 @@ caught in the same run (faults PASS):
 
 ### Run time
 
+The final CI run, on a clean clone of c7c9064 (the design and decks of this commit), ended SIGNOFF
+PASS for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults), with exit code 0, in 1 h 48 min
+wall (6473 s) and 745 CPU minutes on this machine. Its wake-up figures equal those of 0438b04.
+
 The CI run of b5368f9 named above took 1 h 58 min wall (7103 s) and 802 CPU minutes (user and
 system) under /usr/bin/time on this 8-core machine, with nothing else running and eight
 simulations at a time. `signoff run` on nelka_sigma took 105 minutes for its benches and 10
