@@ -17,10 +17,8 @@ Every figure below names its run and its source:
 - **schematic**: no drawn block takes part in the bench.
 - **model**: the SystemVerilog model (doc/model.rst) with numpy SNDR.
 
-The sign-off figures come from the CI run of commit b5368f9 on 2026-12-25 (``signoff run`` on a
-clean clone). That run failed on the wake-up deck alone, which then ran at reltol 2e-3 and
-stopped at ff_hot in its supply ramp. The deck went back to its form of commit 0438b04, so the
-wake-up figures below are from the CI run of 0438b04, with the same deck and design. signoff
+The sign-off figures come from the CI run of commit c7c9064 on 2026-12-25 (``signoff run`` on a
+clean clone), which ended SIGNOFF PASS; its design and decks are those of this commit. signoff
 prints every row of that run as "on the schematic" because the macro as a whole is not drawn, and
 its values.csv says schematic in the netlist column for the same reason. The source column below
 is read from the cells each bench actually simulated.
@@ -56,7 +54,7 @@ Specification table
 -------------------
 
 The table holds every row of the specification and the project's own rows, as signoff judged
-them in the CI run of b5368f9 (wakeup and ref_err_mv: see Wake-up). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R and
+them in the CI run of c7c9064. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R and
 C) and ff_hot (3.6 V, 125 C, fast R and C). The power-down rows run at 125 C at every corner. A
 corner cell holds the worst figure at that corner, and a count in parentheses says how many runs
 it was taken over (DC levels, mismatch samples). The margin is the worst figure over all corners
@@ -70,7 +68,7 @@ rounding.
 Supply current and power
 ------------------------
 
-While converting at tt (3.3 V, 27 C), from the conversion runs of the CI run of b5368f9, with
+While converting at tt (3.3 V, 27 C), from the conversion runs of the CI run of c7c9064, with
 int1 extracted:
 
 ================================================ =========== =========== =====================
@@ -120,15 +118,14 @@ bias settled, current 1 %, references 1 mV          4.88 us  5.86 us  4.30 us  e
 worst reference error at DVALID (ref_err_mv)        1.69 mV  1.12 mV  2.24 mV  extracted int1
 =================================================== ======== ======== ======== =================================
 
-All from the CI run of 0438b04. bias_start and seq_count gave the same figures in the run of
-b5368f9. The bias settles well before RST falls, so the wake-up time is
+All from the CI run of c7c9064. The bias settles well before RST falls, so the wake-up time is
 set by the clock count and not by the analog part.
 
 SNDR and figure of merit
 ------------------------
 
 The SNDR comes from the model, run for 2^16 clocks on a -6 dBFS sine in bin 37 with its
-parameters from block runs at the same corner (the model bench of the CI run of b5368f9,
+parameters from block runs at the same corner (the model bench of the CI run of c7c9064,
 doc/model.rst). The peak is from ``make model-plots`` on the same runs' parameter files, in 5 dB
 steps of input level.
 
@@ -168,7 +165,7 @@ Plots
 .. figure:: model_spectrum.png
 
    Output spectrum of the model at -6 dBFS at each corner, 2^16 clocks, parameters from the model
-   bench of the CI run of b5368f9.
+   bench of the CI run of c7c9064.
 
 .. figure:: model_sndr_level.png
 
@@ -177,19 +174,18 @@ Plots
 .. figure:: vg_step_tt.png
 
    First-integrator summing nodes, output and phases over three clocks of vg_step at tt, around
-   the step that holds the peak. Extracted int1, CI run of b5368f9.
+   the step that holds the peak. Extracted int1, CI run of c7c9064.
 
 .. figure:: ota1_loop_tt.png
 
    Differential loop gain of OTA1 in its phase-2 configuration at tt. Extracted int1, CI run of
-   b5368f9. The loop gain at 10 Hz is lower than dc_gain_db because that figure is the OTA gain
+   c7c9064. The loop gain at 10 Hz is lower than dc_gain_db because that figure is the OTA gain
    A, not the loop gain T.
 
 .. figure:: wakeup_tt.png
 
    Power-up, first wake-up, power-down in a conversion and second wake-up at tt, with the
-   sequencer co-simulated. Extracted int1, CI run of 0438b04, whose wake-up deck is the present
-   one.
+   sequencer co-simulated. Extracted int1, CI run of c7c9064.
 
 .. figure:: int1_layout.png
 
@@ -206,6 +202,6 @@ These items stand in signoff/pending or print as missed stretch rows, which gate
 
 - **sndr_stretch** (stretch): 89.83 dB at ff_hot against 90 dB on the model.
 - **ota1_charge** (stretch): 10.88 % at ss_cold against 10 %.
-- **cpu_budget**: the CI run of b5368f9 took 1 h 58 min and 802 CPU minutes on the 8-core
-  machine, against 180 CPU minutes and the 60-minute target. The twelve conversion runs of 41 to
-  50 minutes each set the length.
+- **cpu_budget**: the CI run of c7c9064 took 1 h 48 min and 745 CPU minutes on the 8-core
+  machine, against 180 CPU minutes and the 60-minute target. The twelve conversion runs of 37 to
+  47 minutes each set the length.

@@ -32,17 +32,14 @@ The loop is the low-distortion feedforward structure, with NTF = (1 - z^-1)^2 an
 
 The datasheet, with every row's figure at each corner and the plots, is doc/datasheet.rst.
 
-The figures below come from the run of .ci/run on a clean clone of commit b5368f9 on 2026-12-25
-(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), except the wake-up rows. That
-run ended SIGNOFF PASS for int1 and SIGNOFF FAIL for nelka_sigma, on one failure only: the wakeup
-deck, then at reltol 2e-3, stopped at ff_hot in its supply ramp (doc/failures.rst). The deck went
-back to its form of commit 0438b04, so the wakeup and ref_err_mv figures are those of the CI run
-of 0438b04 with the same deck and design. int1 is drawn, and every bench that uses it simulates
-its extracted layout (capacitance only). The other blocks are schematics with estimated wire
-loads. SNDR comes from the behavioural model (doc/model.rst), whose parameters the model bench
-takes from block runs at the same corner. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
-slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run at 125 C at
-every corner. signoff/pending lists what is not met.
+The figures below come from the run of .ci/run on a clean clone of commit c7c9064 on 2026-12-25
+(`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), which ended SIGNOFF PASS for
+both. The design and decks of this commit are those of that run. int1 is drawn, and every bench
+that uses it simulates its extracted layout (capacitance only). The other blocks are schematics
+with estimated wire loads. SNDR comes from the behavioural model (doc/model.rst), whose parameters
+the model bench takes from block runs at the same corner. Corners are tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
+at 125 C at every corner. signoff/pending lists what is not met.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -55,9 +52,9 @@ every corner. signoff/pending lists what is not met.
 | supply current while converting at tt, supply_current (at most 330 uA) | extracted int1 | 280.4 / 280.5 | | | met |
 | power-down current at 125 C, powerdown_current (at most 2 uA) | extracted int1 | 0.326 | 0.106 | 1.406 | met |
 | power-down at 125 C with VDDL at 0 V, worse of drivers off and on, powerdown_novddl (own row, at most 2 uA) | extracted int1 | 0.016 | 0.009 | 0.044 | met |
-| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us), CI run of 0438b04 | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
+| wake-up, PD release to DVALID, worse of two, wakeup (at most 20 us) | extracted int1, sequencer co-simulated | 12.94 | 12.94 | 12.94 | met |
 | the same with the sequencer as kit transistors, wakeup_gates (own row, at most 20 us, exact count) | schematic (sequencer and clkgen) | 12.94 | 12.94 | 12.94 | met |
-| worst reference error at DVALID, ref_err_mv (own row, at most 5 mV), CI run of 0438b04 | extracted int1 | 1.69 | 1.12 | 2.24 | met |
+| worst reference error at DVALID, ref_err_mv (own row, at most 5 mV) | extracted int1 | 1.69 | 1.12 | 2.24 | met |
 | first-integrator virtual-ground peak, vg_peak (at most 80 mV) | extracted int1 | 42.7 | 31.3 | 51.4 | met |
 | first-OTA net charge per step, ota1_charge, stretch (at most 10 %) | extracted int1 | 10.9 | 10.9 | 10.8 | missed, gates nothing |
 | first OTA DC gain, ota1_gain (at least 60 dB) | extracted int1 | 78.6 | 76.2 | 79.4 | met |
@@ -79,14 +76,14 @@ model-plots` on that run's model folders, in 5 dB steps). The model bench prints
 it used; the OTA1 noise in it is an estimate from .noise, and it counts the rppd resistors and
 switches of the phase-2 path as well, so it errs high (doc/model.rst). In the conversion runs the
 model and the transistors gave the same 256-bit mean in all twelve runs, with the first 16 to 41
-bits equal. supply_current reads 1 uA more than in the run of 0438b04 (279.4 uA) because the
-conversion deck now runs at reltol 2e-3.
+bits equal. supply_current read 279.4 uA in the CI run of 0438b04, when the conversion deck ran
+at reltol 1e-3; at 2e-3 it reads 1 uA more.
 
-supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK
-and PD buffers. The co-simulated sequencer draws nothing in it. The logic's VDDL current while it
+supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK and
+PD buffers. The co-simulated sequencer draws nothing in it. The logic's VDDL current while it
 counts comes from seq_count, a short run of the sequencer alone as kit transistors with clkgen on
-its outputs: 2.37 uA at tt, 2.04 uA at ss_cold and 4.32 uA at ff_hot over the 64 reset clocks (CI
-run). powerdown idd_ua adds the supply of the fixture's CLK and PD buffers and output loads
+its outputs: 2.37 uA at tt, 2.04 uA at ss_cold and 4.32 uA at ff_hot over the 64 reset clocks (the
+CI run). powerdown idd_ua adds the supply of the fixture's CLK and PD buffers and output loads
 (idd_driver_ua, 0.147 uA at ff_hot) to VDDA and VDDL, so it errs on the safe side.
 
 vg_step prints the summing-node common-mode kick at the P2 edge and from the P2D edge beside its
@@ -112,38 +109,37 @@ caught in the same run (faults PASS):
 
 ### Run time
 
-The final CI run, on a clean clone of c7c9064 (the design and decks of this commit), ended SIGNOFF
-PASS for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults), with exit code 0, in 1 h 48 min
-wall (6473 s) and 745 CPU minutes on this machine. Its wake-up figures equal those of 0438b04.
+The CI run named above, on a clean clone of c7c9064, took 1 h 48 min wall (6473 s) and 745 CPU
+minutes (44522 s user and 207 s system under /usr/bin/time) on this 8-core machine, with nothing
+else running and eight simulations at a time; /usr/bin/time put its share of the CPU at 690 %.
+`signoff run` on nelka_sigma took 97 minutes for its benches (5808 s) and 9 minutes for the three
+planted faults (544 s); set-up, the unit tests and int1 took the other 2 minutes. The landing of
+that commit reported its CI as passed in 5851 s on the machine that ran it. The earlier CI run of
+b5368f9 on this machine took 1 h 58 min and 802 CPU minutes; the same benches ran slower here
+that day, so the two totals are not compared. CI is thus inside its 120 minutes by 12 to 22
+minutes on an 8-core machine, and far over the 60-minute target and the 180 CPU-minute budget: at
+745 CPU minutes a 2-core machine would need about six hours. cpu_budget stays in signoff/pending.
 
-The CI run of b5368f9 named above took 1 h 58 min wall (7103 s) and 802 CPU minutes (user and
-system) under /usr/bin/time on this 8-core machine, with nothing else running and eight
-simulations at a time. `signoff run` on nelka_sigma took 105 minutes for its benches and 10
-minutes for the three planted faults. This is inside CI's 120 minutes on this machine by 2
-minutes only, and far over the 60-minute target and the 180 CPU-minute budget, so cpu_budget
-stays in signoff/pending. The same machine ran the same benches slower that day than in the run
-of 0438b04 (dac_timing 9 to 12 minutes against 6 to 7, bias_start 13 to 16 against 9 to 10), so
-the two runs' totals are not compared.
-
-Wall time of each run in that CI run, from its run folder:
+Wall time of each run in that CI run, from the times of its run folder's files:
 
 | run | wall time | note |
 |---|---|---|
-| conversion, 12 runs | 41 to 50 min | reltol 2e-3, 293 to 310 time points a clock (392 to 413 at 1e-3), sequencer co-simulated, model agreement after each; eight at a time, then four |
-| wakeup, 3 runs | 21 to 24 min | sequencer co-simulated, two wake-ups each; then at reltol 2e-3, and ff_hot stopped (doc/failures.rst) |
-| bias_start, 3 runs | 13 to 16 min | real int1, int2 and qsum in reset on the references |
+| conversion, 12 runs | 37 to 47 min | reltol 2e-3, 293 to 310 time points a clock (392 to 413 at 1e-3), sequencer co-simulated, model agreement after each; eight at a time, then four |
+| wakeup, 3 runs | 24 to 26 min | sequencer co-simulated, two wake-ups each, reltol 1e-3 |
+| bias_start, 3 runs | 13 min | real int1, int2 and qsum in reset on the references |
 | seq_count, 3 runs | 13 to 14 min | sequencer as kit transistors, 2 ns step limit |
-| dac_timing, 3 runs | 9 to 12 min | whole-macro step control, 10 ns between edges |
-| vg_step, 3 runs | 6 to 8 min | no operating point, supply ramp in power-down, step restart at each ACLK edge |
+| dac_timing, 3 runs | 9 to 11 min | whole-macro step control, 10 ns between edges |
+| vg_step, 3 runs | 5 to 7 min | no operating point, supply ramp in power-down, step restart at each ACLK edge |
+| powerdown, 3 runs | 2 min | transistor-level sequencer, 125 C |
 | model, 3 runs | 1 min | block runs at the corner and 2^16 clocks of the model |
 | seq_flow | 2 min | stock OpenROAD flow, one thread |
-| faults | 10 min | c3_on_outn (vg_step), int2_c4_units (model) and seq_reset_63 (seq_bench) at every corner they touch, after the benches |
+| faults | 9 min | c3_on_outn (vg_step), int2_c4_units (model) and seq_reset_63 (seq_bench) at every corner they touch, after the benches |
 
 The twelve conversions set CI's length: they fill the eight cores twice, and the planted faults
-run after them. Each bench now carries a time-out that makes signoff start the longest runs
-first. A conversion run at tt took 36.3 CPU minutes with `signoff sim` and four to six runs on
-the machine (doc/failures.rst). CPU figures are only compared within one machine and one run.
-Every figure here is a benchmark recorded here, not a timed test.
+run after them. Each bench carries a time-out that makes signoff start the longest runs first. A
+conversion run at tt took 36.3 CPU minutes with `signoff sim` and four to six runs on the machine
+(doc/failures.rst). CPU figures are only compared within one machine and one run. Every figure
+here is a benchmark recorded here, not a timed test.
 
 The two views of the sequencer were last compared bit for bit with the decks of the previous
 landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
