@@ -147,13 +147,16 @@ bits differed from bit 29 on, where the idle pattern of the half-scale input shi
 comparison was not repeated with the present decks.
 
 doc/crossings.rst is from the `make crossings` run of 2026-12-25 on the design of commit 7ab8fe3,
-with int1 extracted. vg_step and dac_timing were run again at the four crossings with the decks
-of commit 0438b04 (`signoff sim crossings/crossings.toml vg_step -j 4`, and the same for
-dac_timing), and their run folders took the place of the earlier ones before the report was
-written. Every crossing meets its rows, except the stretch row ota1_charge, which is missed at the
-sign-off corners too. bias_start reads 5.86, 4.30, 5.27 and 4.30 us at ss_hot_lv, ff_hot_lv,
-ff_passives_wcs and ss_passives_bcs, vg_step 37.5 to 44.7 mV, and dac_timing 2.23 to 3.84 ns of
-margin and 13.3 to 29.2 ps of skew.
+with int1 extracted. dac_timing was run again at the four crossings with the deck of commit 0438b04
+and vg_step with the deck of commit c7c9064, the present one (`signoff sim crossings/crossings.toml
+vg_step -j 4`, and the same for dac_timing), and their run folders took the place of the earlier
+ones before the report was written. Since 7ab8fe3 the other crossing decks have changed only in
+one line of ota1_loop that writes its loop gain for the plot.
+Every crossing meets its rows, except the stretch row ota1_charge, which is missed at the sign-off
+corners too. bias_start reads 5.86, 4.30, 5.27 and 4.30 us at ss_hot_lv, ff_hot_lv,
+ff_passives_wcs and ss_passives_bcs, vg_step 37.5 to 44.8 mV with common-mode kicks of 7.4 to 9.4 mV
+at the P2 edge and 15.2 to 25.4 mV from the P2D edge, and dac_timing 2.23 to 3.84 ns of margin and
+13.3 to 29.2 ps of skew.
 
 ## Macro ports
 
