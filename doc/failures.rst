@@ -509,3 +509,23 @@ conversion keeps 2e-3.
 A conversion run also ends 1.2 periods after the last of its 256 bits (324 periods after the
 release, against 330). A longer step limit in bias_start (10 ns for 5 ns) read the same figures in
 the same CPU time at tt and was not kept.
+
+The sequencer's gate view stops at a CLK edge
+---------------------------------------------
+
+`make seq-compare` runs one conversion at tt and +0.6 V with each view of the sequencer. On
+2026-12-25 the co-simulated view was taken from the CI run of c7c9064, whose conversion deck is
+the present one, and conversion_gates (the sequencer as kit transistors, reltol 1e-3) was run
+with `signoff sim` on this commit's design. It stopped with "timestep too small" at 38.3789 us,
+on a rising CLK edge 186 periods after the PD release, 119 bits after DVALID. The run had taken
+47 CPU minutes. Up to there both views gave the same first-bit time (15.0393 us) and the same
+first 69 bits; from bit 69 on 25 of the 119 bits differ, with 89 and 90 ones, which is the
+idle-pattern phase drift seen before between tolerances (`seq_compare.py --bits 119`).
+
+The gate view last converted to the end with the decks of commit cb1c7d1. Since then clkgen's
+phase drivers, the integrators' reset and the comparator's rest in reset have changed. The stop
+is at a CLK edge where the transistor-level flops switch, as was the stop that the fixture's 1 kOhm
+on its CLK buffer removed (above); whether this one has the same cause was not tested. It was not
+investigated further: no row uses
+conversion_gates and CI does not run it, and each rerun to the stop takes about 45 CPU minutes.
+It stays open as seq_compare in signoff/pending.

@@ -141,10 +141,14 @@ conversion run at tt took 36.3 CPU minutes with `signoff sim` and four to six ru
 (doc/failures.rst). CPU figures are only compared within one machine and one run. Every figure
 here is a benchmark recorded here, not a timed test.
 
-The two views of the sequencer were last compared bit for bit with the decks of the previous
-landing (`make seq-compare`): both gave 192 ones in 256 bits and the same first-bit time, and 80
-bits differed from bit 29 on, where the idle pattern of the half-scale input shifts phase. That
-comparison was not repeated with the present decks.
+The two views of the sequencer were compared again on 2026-12-25 (the steps of `make
+seq-compare`, with the co-simulated view taken from the CI run of c7c9064). The gate view, the
+sequencer as kit transistors, stopped with "timestep too small" at 38.38 us, on a CLK edge 119 bits
+after DVALID, so `make seq-compare` does not finish with the present decks (doc/failures.rst,
+signoff/pending seq_compare). Over those 119 bits both views gave the same first-bit time and the
+same first 69 bits, and 25 bits differed from bit 69 on, where the idle pattern shifts phase. With
+the decks of commit cb1c7d1 the gate view ran to the end: 192 ones in 256 bits in both views, and 80
+bits differed from bit 29 on.
 
 doc/crossings.rst is from the `make crossings` run of 2026-12-25 on the design of commit 7ab8fe3,
 with int1 extracted. dac_timing was run again at the four crossings with the deck of commit 0438b04
@@ -204,7 +208,7 @@ IHP SG13G2 kit in $PDK_ROOT come with the machine):
 |---|---|
 | `make layout` | draws int1 into build/layout/int1.gds with KLayout from the kit's PCells |
 | `make layout-png` | writes doc/int1_layout.png from that GDS |
-| `make seq-compare` | one conversion at tt with each view of the sequencer, and the 256 bits compared (about an hour) |
+| `make seq-compare` | one conversion at tt with each view of the sequencer, and the 256 bits compared (about two hours; the gate view now stops at 38.38 us, signoff/pending seq_compare) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, written to doc/crossings.rst |
 | `make model` | builds the behavioural model into build/model with Verilator (doc/model.rst), which the unit tests also build on their own |
 | `make datasheet SPEC=... RUN=...` | writes doc/datasheet_table.rst from a sign-off run's spec folder, named by RUN |
