@@ -18,10 +18,11 @@ Every figure below names its run and its source:
 - **model**: the SystemVerilog model (doc/model.rst) with numpy SNDR.
 
 The sign-off figures come from the CI run of commit c7c9064 on 2026-12-25 (``signoff run`` on a
-clean clone), which ended SIGNOFF PASS; its design and decks are those of this commit. signoff
-prints every row of that run as "on the schematic" because the macro as a whole is not drawn, and
-its values.csv says schematic in the netlist column for the same reason. The source column below
-is read from the cells each bench actually simulated.
+clean clone), which ended SIGNOFF PASS; its design and decks are those of this commit. The CI run
+of d071f9c, with the same design and decks, gave every value the same. signoff prints every row of
+that run as "on the schematic" because the macro as a whole is not drawn, and its values.csv says
+schematic in the netlist column for the same reason. The source column below is read from the
+cells each bench actually simulated.
 
 Pins
 ----
@@ -202,6 +203,7 @@ These items stand in signoff/pending or print as missed stretch rows, which gate
 
 - **sndr_stretch** (stretch): 89.83 dB at ff_hot against 90 dB on the model.
 - **ota1_charge** (stretch): 10.88 % at ss_cold against 10 %.
-- **cpu_budget**: the CI run of c7c9064 took 1 h 48 min and 745 CPU minutes on the 8-core
-  machine, against 180 CPU minutes and the 60-minute target. The twelve conversion runs of 37 to
-  47 minutes each set the length.
+- **cpu_budget**: the CI run of d071f9c took 1 h 33 min and 647 CPU minutes on the 8-core
+  machine (that of c7c9064, with the same decks, 1 h 48 min and 745 CPU minutes), against 180 CPU
+  minutes and the 60-minute target. The twelve conversion runs of 32 to 38 minutes each set the
+  length.

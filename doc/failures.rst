@@ -519,13 +519,14 @@ the present one, and conversion_gates (the sequencer as kit transistors, reltol 
 with `signoff sim` on this commit's design. It stopped with "timestep too small" at 38.3789 us,
 on a rising CLK edge 186 periods after the PD release, 119 bits after DVALID. The run had taken
 47 CPU minutes. Up to there both views gave the same first-bit time (15.0393 us) and the same
-first 69 bits; from bit 69 on 25 of the 119 bits differ, with 89 and 90 ones, which is the
+first 69 bits; from bit 69 on 25 of the 119 bits differ, with 89 and 90 ones, like the
 idle-pattern phase drift seen before between tolerances (`seq_compare.py --bits 119`).
 
 The gate view last converted to the end with the decks of commit cb1c7d1. Since then clkgen's
 phase drivers, the integrators' reset and the comparator's rest in reset have changed. The stop
-is at a CLK edge where the transistor-level flops switch, as was the stop that the fixture's 1 kOhm
-on its CLK buffer removed (above); whether this one has the same cause was not tested. It was not
-investigated further: no row uses
-conversion_gates and CI does not run it, and each rerun to the stop takes about 45 CPU minutes.
-It stays open as seq_compare in signoff/pending.
+time is exactly 196.5 clock periods, the start of a CLKIN source ramp, with a last time step of
+1.25e-20 s. The NaN in the fixture's clock buffer (above) came at the same point of a CLKIN ramp;
+the 1 kOhm ahead of the buffer removed it from the runs then seen, and a rise time of 0.31 ns
+instead of 0.3 ns also passed it. Whether this stop has the same cause was not tested. It was not
+investigated further: no row uses conversion_gates and CI does not run it, and each rerun to the
+stop takes about 45 CPU minutes. It stays open as seq_compare in signoff/pending.

@@ -34,12 +34,14 @@ The datasheet, with every row's figure at each corner and the plots, is doc/data
 
 The figures below come from the run of .ci/run on a clean clone of commit c7c9064 on 2026-12-25
 (`signoff run` on signoff/nelka_sigma.toml and signoff/int1.toml), which ended SIGNOFF PASS for
-both. The design and decks of this commit are those of that run. int1 is drawn, and every bench
-that uses it simulates its extracted layout (capacitance only). The other blocks are schematics
-with estimated wire loads. SNDR comes from the behavioural model (doc/model.rst), whose parameters
-the model bench takes from block runs at the same corner. Corners are tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C, slow R and C) and ff_hot (3.6 V, 125 C, fast R and C), and the power-down rows run
-at 125 C at every corner. signoff/pending lists what is not met.
+both. The CI run of d071f9c, with the same design and decks, ended SIGNOFF PASS as well and gave
+every value of signoff's values.csv the same. The design and decks of this commit are those of
+both runs. int1 is drawn, and every bench that uses it simulates its extracted layout
+(capacitance only). The other blocks are schematics with estimated wire loads. SNDR comes from the
+behavioural model (doc/model.rst), whose parameters the model bench takes from block runs at the
+same corner. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow R and C) and ff_hot (3.6 V,
+125 C, fast R and C), and the power-down rows run at 125 C at every corner. signoff/pending lists
+what is not met.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -109,31 +111,33 @@ caught in the same run (faults PASS):
 
 ### Run time
 
-The CI run named above, on a clean clone of c7c9064, took 1 h 48 min wall (6473 s) and 745 CPU
-minutes (44522 s user and 207 s system under /usr/bin/time) on this 8-core machine, with nothing
-else running and eight simulations at a time; /usr/bin/time put its share of the CPU at 690 %.
-`signoff run` on nelka_sigma took 97 minutes for its benches (5808 s) and 9 minutes for the three
-planted faults (544 s); set-up, the unit tests and int1 took the other 2 minutes. The landing of
-that commit reported its CI as passed in 5851 s on the machine that ran it. The earlier CI run of
-b5368f9 on this machine took 1 h 58 min and 802 CPU minutes; the same benches ran slower here
-that day, so the two totals are not compared. CI is thus inside its 120 minutes by 12 to 22
-minutes on an 8-core machine, and far over the 60-minute target and the 180 CPU-minute budget: at
-745 CPU minutes a 2-core machine would need about six hours. cpu_budget stays in signoff/pending.
+The last CI run, on a clean clone of d071f9c on 2026-12-25 with an empty HOME, ended SIGNOFF PASS
+for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults) with exit code 0. It took 1 h 33 min
+wall (5609 s) and 647 CPU minutes (38672 s user and 169 s system under /usr/bin/time) on this
+8-core machine, with nothing else running and eight simulations at a time; /usr/bin/time put its
+share of the CPU at 692 %. `signoff run` on nelka_sigma took 84 minutes for its benches (5040 s)
+and 8 minutes for the three planted faults (466 s); set-up, the 196 unit tests and int1 took the
+other 2 minutes. The CI run of c7c9064 on the same machine earlier that day took 1 h 48 min and
+745 CPU minutes with the same decks, and its landing reported CI passed in 5851 s on the machine
+that ran it; the same machine thus varied by about 13 % between two runs on one day. CI is inside
+its 120 minutes on an 8-core machine, but far over the 60-minute target and the 180 CPU-minute
+budget: at 647 CPU minutes a 2-core machine would need over five hours. cpu_budget stays in
+signoff/pending.
 
-Wall time of each run in that CI run, from the times of its run folder's files:
+Wall time of each run in the CI run of d071f9c, from the times of its run folder's files:
 
 | run | wall time | note |
 |---|---|---|
-| conversion, 12 runs | 37 to 47 min | reltol 2e-3, 293 to 310 time points a clock (392 to 413 at 1e-3), sequencer co-simulated, model agreement after each; eight at a time, then four |
-| wakeup, 3 runs | 24 to 26 min | sequencer co-simulated, two wake-ups each, reltol 1e-3 |
-| bias_start, 3 runs | 13 min | real int1, int2 and qsum in reset on the references |
-| seq_count, 3 runs | 13 to 14 min | sequencer as kit transistors, 2 ns step limit |
-| dac_timing, 3 runs | 9 to 11 min | whole-macro step control, 10 ns between edges |
-| vg_step, 3 runs | 5 to 7 min | no operating point, supply ramp in power-down, step restart at each ACLK edge |
-| powerdown, 3 runs | 2 min | transistor-level sequencer, 125 C |
+| conversion, 12 runs | 32 to 38 min | reltol 2e-3, 293 to 310 time points a clock (392 to 413 at 1e-3), sequencer co-simulated, model agreement after each; eight at a time, then four |
+| wakeup, 3 runs | 22 to 27 min | sequencer co-simulated, two wake-ups each, reltol 1e-3 |
+| bias_start, 3 runs | 11 min | real int1, int2 and qsum in reset on the references |
+| seq_count, 3 runs | 11 min | sequencer as kit transistors, 2 ns step limit |
+| dac_timing, 3 runs | 7 to 9 min | whole-macro step control, 10 ns between edges |
+| vg_step, 3 runs | 5 to 6 min | no operating point, supply ramp in power-down, step restart at each ACLK edge |
+| powerdown, 3 runs | 1 to 2 min | transistor-level sequencer, 125 C |
 | model, 3 runs | 1 min | block runs at the corner and 2^16 clocks of the model |
-| seq_flow | 2 min | stock OpenROAD flow, one thread |
-| faults | 9 min | c3_on_outn (vg_step), int2_c4_units (model) and seq_reset_63 (seq_bench) at every corner they touch, after the benches |
+| seq_flow | 1 min | stock OpenROAD flow, one thread |
+| faults | 8 min | c3_on_outn (vg_step), int2_c4_units (model) and seq_reset_63 (seq_bench) at every corner they touch, after the benches |
 
 The twelve conversions set CI's length: they fill the eight cores twice, and the planted faults
 run after them. Each bench carries a time-out that makes signoff start the longest runs first. A
