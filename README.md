@@ -145,14 +145,14 @@ conversion run at tt took 36.3 CPU minutes with `signoff sim` and four to six ru
 (doc/failures.rst). CPU figures are only compared within one machine and one run. Every figure
 here is a benchmark recorded here, not a timed test.
 
-The two views of the sequencer were compared again on 2026-12-25 (the steps of `make
-seq-compare`, with the co-simulated view taken from the CI run of c7c9064). The gate view, the
-sequencer as kit transistors, stopped with "timestep too small" at 38.38 us, on a CLK edge 119 bits
-after DVALID, so `make seq-compare` does not finish with the present decks (doc/failures.rst,
-signoff/pending seq_compare). Over those 119 bits both views gave the same first-bit time and the
-same first 69 bits, and 25 bits differed from bit 69 on, where the idle pattern shifts phase. With
-the decks of commit cb1c7d1 the gate view ran to the end: 192 ones in 256 bits in both views, and 80
-bits differed from bit 29 on.
+The two views of the sequencer were compared again on 2026-12-25 (the steps of `make seq-compare`,
+with the co-simulated view taken from the CI run of c7c9064). The gate view, the sequencer as kit
+transistors, stopped with "timestep too small" at 38.38 us, exactly at the start of a CLKIN source
+ramp 119 bits after DVALID, so `make seq-compare` does not finish with the present decks
+(doc/failures.rst, signoff/pending seq_compare). Over those 119 bits both views gave the same
+first-bit time and the same first 69 bits, and 25 bits differed from bit 69 on, like the
+idle-pattern phase drift seen before between tolerances. With the decks of commit cb1c7d1 the gate
+view ran to the end: 192 ones in 256 bits in both views, and 80 bits differed from bit 29 on.
 
 doc/crossings.rst is from the `make crossings` run of 2026-12-25 on the design of commit 7ab8fe3,
 with int1 extracted. dac_timing was run again at the four crossings with the deck of commit 0438b04
