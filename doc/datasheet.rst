@@ -63,7 +63,7 @@ against the limit. An empty cell was not run.
 
 .. include:: datasheet_table.rst
 
-The dc_mean figures are exactly 128 ones or 64 ones in 256 bits, so the error is zero to
+The dc_mean figures are exactly 192 ones or 64 ones in 256 bits, so the error is zero to
 rounding.
 
 Supply current and power
@@ -148,7 +148,9 @@ FoM_S at peak SNDR   161.7 dB   model (SNDR), extracted int1 (power)
 ==================== ========== ======================================
 
 The sndr row (84 dB) holds at every corner. The stretch row (90 dB) is missed at ff_hot by
-0.17 dB, where OTA1's noise and kT/C are highest.
+0.17 dB, where OTA1's noise and kT/C are highest. The SNDR figures, the figure of merit and that
+0.17 dB miss all rest on the OTA1 noise estimate, which is low (see Noise): the SNDR figures and
+the figure of merit are optimistic, and the miss is understated.
 
 Noise
 -----
@@ -157,8 +159,10 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 enters the model as an estimate from .noise at the corner. The model bench reads it at the
 summing node in OTA1's phase-2 configuration and turns it into white noise per clock with the
 same in-band power (doc/model.rst): 107, 91 and 127 uV rms per clock at tt, ss_cold and ff_hot,
-estimates from .noise. The figure holds the rppd resistors and switches of the phase-2 path as
-well, so it errs high. kT/C of C1 is counted apart, at the corner's temperature.
+estimates from .noise. Their in-band part comes from a probe that drives both OTA1 gates in
+antiphase from one source, so it counts half of the differential input noise (a quarter of its
+power), and the estimate and the SNDR figures are optimistic. kT/C of C1 is counted apart, at the
+corner's temperature.
 
 Plots
 -----

@@ -530,3 +530,15 @@ the 1 kOhm ahead of the buffer removed it from the runs then seen, and a rise ti
 instead of 0.3 ns also passed it. Whether this stop has the same cause was not tested. It was not
 investigated further: no row uses conversion_gates and CI does not run it, and each rerun to the
 stop takes about 45 CPU minutes. It stays open as seq_compare in signoff/pending.
+
+The OTA1 noise estimate counted half its input noise
+----------------------------------------------------
+
+int1_noise drives the two OTA1 gates in antiphase from one source, so the differential drive is
+twice the source and inoise, referred to that source, is half of the differential input-referred
+noise. noise_per_sample squares inoise below 10 kHz, so the in-band part of ota1_noise enters the
+model at a quarter of its power. The documents had said that the estimate errs high because it
+holds the phase-2 resistors and switches; they now say that it is low and that the SNDR figures
+resting on it are optimistic. The unit tests of noise_per_sample use tables whose two columns are
+equal, so the factor was not seen there. The probe and noise_per_sample are not changed yet, and
+the model bench's figures are those of the present probe.

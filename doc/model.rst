@@ -138,9 +138,10 @@ The OTA noise is an estimate. int1_noise drives both OTA gates in antiphase from
 takes the noise at the differential summing node, which C1 samples at the end of P2. Below 10 kHz
 the noise referred to the gates counts OSR times, so that its flicker keeps its in-band level.
 Above 10 kHz the summing-node noise folds evenly over the Nyquist range and counts once. The sum
-is the variance per clock that the model draws. It holds the rppd resistors and switches of the
-P2 network as well as the OTA, and these dominate above the band, while kT/C of C1 is counted again
-on its own, so the estimate errs on the safe side.
+is the variance per clock that the model draws. Because the one source drives the two gates in
+antiphase, the differential drive is twice the source, and the noise referred to it is half of the
+differential input noise. The in-band part therefore counts a quarter of its power, and the
+estimate and the SNDR figures are optimistic.
 
 We ran the bench once at each corner with ``signoff sim`` on commit c3886d1, two runs at a time,
 with other work on the machine:

@@ -70,8 +70,9 @@ print ib1_ua servo_na outcm_err > int1_noise_op.values
 
 * NOISE
 * The default solver, because KLU breaks .noise. The output is the differential summing node, which
-* C1 samples at the end of P2. The input is the DM gate injection, so inoise is the OTA's own
-* input-referred noise together with the summing-node resistors and switches, referred the same way.
+* C1 samples at the end of P2. The input is the DM gate injection, whose differential drive is twice
+* the source, so inoise is half of the differential input-referred noise (the OTA's, with the
+* summing-node resistors and switches referred the same way).
 noise v(VGP,VGN) vinjp dec 20 10 1g
 setplot noise1
 wrdata int1_noise.dat inoise_spectrum onoise_spectrum

@@ -45,8 +45,8 @@ what is not met.
 
 | row (limit) | source | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| SNDR in 10 kHz at -6 dBFS, sndr (at least 84 dB) | model, parameters from extracted int1 and schematic blocks | 91.08 | 92.54 | 89.83 | met |
-| the same, sndr_stretch, stretch (at least 90 dB) | model | 91.08 | 92.54 | 89.83 | missed at ff_hot, gates nothing |
+| SNDR in 10 kHz at -6 dBFS, sndr (at least 84 dB) | model, parameters from extracted int1 and schematic blocks; OTA1 noise estimate low, so optimistic | 91.08 | 92.54 | 89.83 | met |
+| the same, sndr_stretch, stretch (at least 90 dB) | model; OTA1 noise estimate low, so optimistic | 91.08 | 92.54 | 89.83 | missed at ff_hot, gates nothing |
 | model against transistors on the 256-bit mean at +0.6 / -0.6 V, model_agreement (at most 1.5 %FS) | model and extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | 256-bit mean error at +0.6 / -0.6 V DC, dc_mean (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | met |
 | the same at tt, dc_mean_tt (at most 2 %FS) | extracted int1 | 0.00 / 0.00 | | | met |
@@ -74,12 +74,13 @@ what is not met.
 | C1 over C2 of int1, int1_k1 (own row, 0.1225 to 0.1275) | extracted int1 | 0.1251 | 0.1251 | 0.1251 | met |
 
 The model's SNDR peaks at -5 dBFS with 91.4, 92.8 and 90.6 dB at tt, ss_cold and ff_hot (`make
-model-plots` on that run's model folders, in 5 dB steps). The model bench prints every parameter
-it used; the OTA1 noise in it is an estimate from .noise, and it counts the rppd resistors and
-switches of the phase-2 path as well, so it errs high (doc/model.rst). In the conversion runs the
-model and the transistors gave the same 256-bit mean in all twelve runs, with the first 16 to 41
-bits equal. supply_current read 279.4 uA in the CI run of 0438b04, when the conversion deck ran
-at reltol 1e-3; at 2e-3 it reads 1 uA more.
+model-plots` on that run's model folders, in 5 dB steps). The model bench prints every parameter it
+used; the OTA1 noise in it is an estimate from .noise. Its in-band part comes from a probe that
+drives both OTA1 gates in antiphase from one source, so it counts half of the differential input
+noise (a quarter of its power), and the estimate and the SNDR figures are optimistic
+(doc/model.rst). In the conversion runs the model and the transistors gave the same 256-bit mean in
+all twelve runs, with the first 16 to 41 bits equal. supply_current read 279.4 uA in the CI run of
+0438b04, when the conversion deck ran at reltol 1e-3; at 2e-3 it reads 1 uA more.
 
 supply_current holds VDDA and every transistor-level part on VDDL, including the fixture's CLK and
 PD buffers. The co-simulated sequencer draws nothing in it. The logic's VDDL current while it
