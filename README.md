@@ -112,18 +112,26 @@ caught in the same run (faults PASS):
 
 ### Run time
 
-The last CI run, on a clean clone of d071f9c on 2026-12-25 with an empty HOME, ended SIGNOFF PASS
-for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults) with exit code 0. It took 1 h 33 min
-wall (5609 s) and 647 CPU minutes (38672 s user and 169 s system under /usr/bin/time) on this
-8-core machine, with nothing else running and eight simulations at a time; /usr/bin/time put its
-share of the CPU at 692 %. `signoff run` on nelka_sigma took 84 minutes for its benches (5040 s)
-and 8 minutes for the three planted faults (466 s); set-up, the 196 unit tests and int1 took the
-other 2 minutes. The CI run of c7c9064 on the same machine earlier that day took 1 h 48 min and
-745 CPU minutes with the same decks, and its landing reported CI passed in 5851 s on the machine
-that ran it; the same machine thus varied by about 13 % between two runs on one day. CI is inside
-its 120 minutes on an 8-core machine, but far over the 60-minute target and the 180 CPU-minute
-budget: at 647 CPU minutes a 2-core machine would need over five hours. cpu_budget stays in
-signoff/pending.
+The CI run of c17d17e on 2026-12-26, on a clean clone with an empty HOME, alone on this session's
+8-core machine, ended SIGNOFF PASS for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults)
+with exit code 0, and every figure of the results table read the same. Its decks differ from those
+of d071f9c in one comment. It took 39 min 53 s wall and 265 CPU minutes (15770 s user and 104 s
+system under /usr/bin/time, 663 % of the CPU); signoff's benches took 2094 s and the faults 221 s.
+Whether it had the machine of the run below is not known here, so the two runs' times are not
+compared.
+
+The CI run before it, on a clean clone of d071f9c on 2026-12-25 with an empty HOME, ended SIGNOFF
+PASS for int1 and for nelka_sigma (24 of 24 rows, 3 of 3 faults) with exit code 0. It took 1 h 33
+min wall (5609 s) and 647 CPU minutes (38672 s user and 169 s system under /usr/bin/time) on that
+session's 8-core machine, with nothing else running and eight simulations at a time; /usr/bin/time
+put its share of the CPU at 692 %. `signoff run` on nelka_sigma took 84 minutes for its benches
+(5040 s) and 8 minutes for the three planted faults (466 s); set-up, the 196 unit tests and int1
+took the other 2 minutes. The CI run of c7c9064 on the same machine earlier that day took 1 h 48
+min and 745 CPU minutes with the same decks, and its landing reported CI passed in 5851 s on the
+machine that ran it; the same machine thus varied by about 13 % between two runs on one day. CI is
+inside its 120 minutes on an 8-core machine, but far over the 60-minute target and the 180
+CPU-minute budget: at 647 CPU minutes a 2-core machine would need over five hours. cpu_budget stays
+in signoff/pending.
 
 Wall time of each run in the CI run of d071f9c, from the times of its run folder's files:
 
